@@ -1,0 +1,32 @@
+import argparse
+from pathlib import Path
+
+from mound import tech as kits
+from mound.primitives import bipolar_array, testcells
+
+CELLS = {
+    "sky130": {
+        "bipolar_array": lambda tech: bipolar_array.build(tech)[:2],
+        "guard_ring": lambda tech: testcells.guard_ring_cell(tech),
+    },
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mound.build", description="write the layouts and netlists of a kit's cells")
+    parser.add_argument("kit")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    tech = kits.get(args.kit)
+    out = Path(args.out)
+    for folder in ("gds", "netlist"):
+        (out / args.kit / folder).mkdir(parents=True, exist_ok=True)
+    for name, maker in CELLS.get(args.kit, {}).items():
+        canvas, netlist = maker(tech)
+        canvas.write(out / args.kit / "gds" / f"{name}.gds")
+        (out / args.kit / "netlist" / f"{name}.spice").write_text(netlist)
+        print(f"{args.kit}: {name}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,195 @@
+import dataclasses
+import math
+
+import klayout.db as db
+
+from mound.devices import sky130_pnp
+from mound.layout import Canvas
+from mound.netlist import render
+from mound.primitives import guard_ring
+
+PORTS = ("E1", "E2", "B", "C", "VDD")
+STRAP = 0.32
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    role: str
+    column: int
+    row: int
+    x: float
+    y: float
+
+    @property
+    def emitter_net(self):
+        return {"q1": "E1", "q2": "E2", "dummy": "B"}[self.role]
+
+
+def roles(tiles):
+    """Role of every unit on the grid: a dummy ring around tiles of 3x3, each with Q1 in its centre."""
+    columns, rows = 3 * tiles[0] + 2, 3 * tiles[1] + 2
+    grid = {}
+    for row in range(rows):
+        for column in range(columns):
+            if row in (0, rows - 1) or column in (0, columns - 1):
+                grid[column, row] = "dummy"
+            elif (column - 1) % 3 == 1 and (row - 1) % 3 == 1:
+                grid[column, row] = "q1"
+            else:
+                grid[column, row] = "q2"
+    return grid, columns, rows
+
+
+def unit_pitch(tech):
+    """Unit pitch: two collector rings and the tap space between them, raised to whole routing tracks."""
+    shape = sky130_pnp.geometry(tech)
+    least = 2 * (shape.collector_inner + guard_ring.min_width(tech, "p")) + tech.rule("difftap_space")
+    track = tech.routing.pitch_x
+    return round(math.ceil(least / track - 1e-9) * track, 6)
+
+
+def place(tech, tiles, centre):
+    grid, columns, rows = roles(tiles)
+    pitch = unit_pitch(tech)
+    units = []
+    for (column, row), role in sorted(grid.items(), key=lambda item: (item[0][1], item[0][0])):
+        x = centre[0] + (column - (columns - 1) / 2) * pitch
+        y = centre[1] + (row - (rows - 1) / 2) * pitch
+        units.append(Unit(role, column, row, tech.snap(x), tech.snap(y)))
+    return units, columns, rows, pitch
+
+
+def build(tech, tiles=(1, 1), name="bipolar_array"):
+    shape = sky130_pnp.geometry(tech)
+    track = tech.routing.pitch_x
+    ring_width = 0.6
+    pitch = unit_pitch(tech)
+    collector_width = tech.snap((pitch - tech.rule("difftap_space")) / 2 - shape.collector_inner)
+    columns, rows = 3 * tiles[0] + 2, 3 * tiles[1] + 2
+
+    # the array's half size out to the n-tap ring, so that its centre can sit on a routing grid point
+    half_x = (columns - 1) / 2 * pitch + shape.collector_inner + collector_width
+    half_y = (rows - 1) / 2 * pitch + shape.collector_inner + collector_width
+    outer_gap = tech.rule("difftap_space") + ring_width + tech.rule("ptap_space_nwell") + tech.rule("nwell_enclose_ntap") + ring_width
+    margin = outer_gap + 6 * track
+    centre = (math.ceil((half_x + margin) / track) * track, math.ceil((half_y + margin) / track) * track)
+    centre = (round(centre[0], 6), round(centre[1], 6))
+
+    canvas = Canvas.new(tech, name)
+    units, columns, rows, pitch = place(tech, tiles, centre)
+
+    # units and their collector rings
+    for unit in units:
+        sky130_pnp.draw(canvas, unit.x, unit.y, emitter_to_base=unit.role == "dummy")
+        c = shape.collector_inner
+        guard_ring.draw(canvas, "p", (unit.x - c, unit.y - c, unit.x + c, unit.y + c), collector_width, implant=False)
+
+    left = min(unit.x for unit in units) - shape.collector_inner - collector_width
+    right = max(unit.x for unit in units) + shape.collector_inner + collector_width
+    bottom = min(unit.y for unit in units) - shape.collector_inner - collector_width
+    top = max(unit.y for unit in units) + shape.collector_inner + collector_width
+    canvas.box("pnp_marker", left, bottom, right, top)
+
+    # guard rings: p-tap collector ring, then an n-tap ring in its own well
+    space = tech.rule("difftap_space")
+    p_ring = guard_ring.draw(canvas, "p", (left - space, bottom - space, right + space, top + space), ring_width, implant=False)
+    well_gap = tech.rule("ptap_space_nwell") + tech.rule("nwell_enclose_ntap")
+    n_inner = tuple(value + sign * well_gap for value, sign in zip(p_ring.outer, (-1, -1, 1, 1)))
+    n_ring = guard_ring.draw(canvas, "n", n_inner, ring_width)
+
+    # collector mesh: psdm, li1 and met1 joined over the whole array
+    grow = tech.rule("implant_enclose_difftap")
+    px0, py0, px1, py1 = p_ring.outer
+    holes = db.Region()
+    for unit in units:
+        h = shape.collector_inner
+        holes.insert(db.Box(canvas.dbu(unit.x - h), canvas.dbu(unit.y - h), canvas.dbu(unit.x + h), canvas.dbu(unit.y + h)))
+    implant_holes = holes.sized(-canvas.dbu(grow))
+    outline = db.Region(db.Box(canvas.dbu(px0 - grow), canvas.dbu(py0 - grow), canvas.dbu(px1 + grow), canvas.dbu(py1 + grow)))
+    canvas.region("psdm", outline - implant_holes)
+    mesh = db.Region(db.Box(canvas.dbu(px0), canvas.dbu(py0), canvas.dbu(px1), canvas.dbu(py1))) - holes
+    canvas.region("li1", mesh)
+    canvas.region("met1", mesh)
+
+    straps = _straps(canvas, units, shape, n_ring)
+    pins = _bars_and_pins(canvas, straps, n_ring, p_ring, track)
+
+    netlist = render("bipolar_array.spice.j2", name=name, tiles=tiles[0] * tiles[1], ports=PORTS,
+                     model=tech.device("pnp_05v5").model, units=_instances(units))
+    return canvas, netlist, units, pins
+
+
+def _instances(units):
+    counts = {}
+    found = []
+    for unit in units:
+        prefix = {"q1": "XQ1", "q2": "XQ2", "dummy": "XD"}[unit.role]
+        counts[prefix] = counts.get(prefix, 0) + 1
+        found.append({"instance": f"{prefix}_{counts[prefix]}", "c": "C", "b": "B", "e": unit.emitter_net})
+    return found
+
+
+def strap_offsets(tech):
+    """x of each net's met2 strap from a unit's centre, on whole tracks: emitters over the pad, the base over its ring."""
+    track = tech.routing.pitch_x
+    shape = sky130_pnp.geometry(tech)
+    base = round(round((shape.base_inner + shape.base_outer) / 2 / track) * track, 6)
+    return {"E1": -track, "E2": track, "B": base}
+
+
+def _straps(canvas, units, shape, n_ring):
+    """Vertical met2 straps: one for the bases of each column and one for each emitter net that the column holds."""
+    tech = canvas.tech
+    via, space = tech.rule("via_size"), tech.rule("via_space")
+    offsets = strap_offsets(tech)
+    straps = {}
+    for unit in units:
+        nets = ["B"] + ([unit.emitter_net] if unit.role != "dummy" else [])
+        for net in nets:
+            x = tech.snap(unit.x + offsets[net])
+            straps.setdefault((net, x), []).append(unit)
+    # an emitter strap of a column also crosses that column's other units, unconnected
+    found = []
+    for (net, x), members in sorted(straps.items()):
+        for unit in members:
+            if net == "B":
+                reach = shape.base_inner - 0.1
+            else:
+                reach = shape.emitter_met1 - tech.rule("met1_enclose_via") - 0.1
+            canvas.cuts("via", x - via / 2, unit.y - reach, x + via / 2, unit.y + reach, via, space, along="y")
+        end = shape.base_outer if net == "B" else shape.emitter_met1
+        found.append((net, x, min(unit.y for unit in members) - end, max(unit.y for unit in members) + end))
+    return found
+
+
+def _bars_and_pins(canvas, straps, n_ring, p_ring, track):
+    """met1 bars outside the rings join the straps of each net: E2 then E1 above the array, B below it."""
+    tech = canvas.tech
+    via = tech.rule("via_size")
+    clear = tech.rule("met1_space") + STRAP / 2
+    above = math.ceil((n_ring.outer[3] + clear) / track) * track
+    below = math.floor((n_ring.outer[1] - clear) / track) * track
+    rows = {"E2": round(above, 6), "E1": round(above + 2 * track, 6), "B": round(below, 6)}
+    leftmost = min(strap[1] for strap in straps)
+    pin_x = round(math.floor((leftmost - 2 * track) / track) * track, 6)
+    pins = {}
+    for net, y in rows.items():
+        xs = [strap[1] for strap in straps if strap[0] == net]
+        canvas.box("met1", pin_x - STRAP / 2, y - STRAP / 2, max(xs) + STRAP / 2, y + STRAP / 2)
+        for name, x, low, high in straps:
+            if name != net:
+                continue
+            if net == "B":
+                canvas.box("met2", x - STRAP / 2, y - STRAP / 2, x + STRAP / 2, high)
+            else:
+                canvas.box("met2", x - STRAP / 2, low, x + STRAP / 2, y + STRAP / 2)
+            canvas.centred("via", x, y, via, via)
+        canvas.pin("met1", net, pin_x, y, STRAP, STRAP)
+        pins[net] = (pin_x, y)
+
+    for ring, net in ((p_ring, "C"), (n_ring, "VDD")):
+        x = guard_ring.grid_point_inside(ring.outer[0], ring.outer[0] + ring.width, track, 0.14)
+        y = guard_ring.grid_point_inside(ring.inner[1], ring.inner[3], track, 0.14)
+        canvas.pin("met1", net, x, y, 0.14, 0.14)
+        pins[net] = (x, y)
+    return pins

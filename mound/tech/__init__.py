@@ -1,0 +1,81 @@
+import dataclasses
+import importlib
+import math
+
+
+class UnknownKit(ValueError):
+    pass
+
+
+KITS = {"sky130": "sky130"}
+
+
+@dataclasses.dataclass(frozen=True)
+class Rule:
+    value: float
+    name: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    model: str
+    recognition: tuple
+    params: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass(frozen=True)
+class RoutingGrid:
+    pitch_x: float
+    pitch_y: float
+    horizontal: str
+    vertical: str
+    origin: tuple = (0.0, 0.0)
+
+
+@dataclasses.dataclass(frozen=True)
+class Tech:
+    name: str
+    pdk: str
+    dbu: float
+    grid: float
+    layers: dict
+    rules: dict
+    routing: RoutingGrid
+    pitches: dict
+    devices: dict
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KeyError(f"{self.name} has no layer {name!r}") from None
+
+    def rule(self, name):
+        try:
+            return self.rules[name].value
+        except KeyError:
+            raise KeyError(f"{self.name} has no rule {name!r}") from None
+
+    def device(self, name):
+        try:
+            return self.devices[name]
+        except KeyError:
+            raise KeyError(f"{self.name} has no device {name!r}") from None
+
+    def snap(self, value):
+        """value in um on the manufacturing grid, rounding half away from zero."""
+        steps = math.floor(abs(value) / self.grid + 0.5 + 1e-9)
+        return round(math.copysign(steps * self.grid, value), 6)
+
+    def ceil(self, value):
+        """value in um, raised to the manufacturing grid."""
+        return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
+
+    def to_dbu(self, value):
+        return int(round(self.snap(value) / self.dbu))
+
+
+def get(kit):
+    if kit not in KITS:
+        raise UnknownKit(f"unknown kit {kit!r}; this package has technology tables for: {', '.join(sorted(KITS))}")
+    return importlib.import_module(f"mound.tech.{KITS[kit]}").TECH
