@@ -43,6 +43,9 @@ class Tech:
     routing: RoutingGrid
     pitches: dict
     devices: dict
+    connectivity: tuple = ()
+    labels: dict = dataclasses.field(default_factory=dict)
+    pins: dict = dataclasses.field(default_factory=dict)
 
     def layer(self, name):
         try:

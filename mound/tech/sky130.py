@@ -73,8 +73,21 @@ DEVICES = {
     "res_xhigh_po": Device("sky130_fd_pr__res_xhigh_po", ("poly", "poly_res", "rpm", "psdm", "npc"),
                            {"sheet_ohm": 2000.0}),
     "pnp_05v5": Device("sky130_fd_pr__pnp_05v5_W3p40L3p40", ("pnp_marker", "nwell", "diff", "psdm", "tap", "nsdm"),
-                       {"emitter": 3.40, "pins": ("c", "b", "e")}),
+                       {"emitter": 3.40, "pins": ("c", "b", "e"),
+                        "emitter_layers": ("diff", "psdm", "nwell", "pnp_marker")}),
 }
+
+# conductors joined by the cut between them, lowest first; wells join nothing
+CONNECTIVITY = (
+    ("diff", "licon", "li1"),
+    ("tap", "licon", "li1"),
+    ("li1", "mcon", "met1"),
+    ("met1", "via", "met2"),
+    ("met2", "via2", "met3"),
+)
+
+LABELS = {"li1": ("li1_label", "li1_pin"), "met1": ("met1_label", "met1_pin"), "met2": ("met2_label", "met2_pin")}
+PINS = {"li1": "li1_pin", "met1": "met1_pin", "met2": "met2_pin"}
 
 TECH = Tech(
     name="sky130",
@@ -86,4 +99,7 @@ TECH = Tech(
     routing=RoutingGrid(pitch_x=0.46, pitch_y=0.46, horizontal="met1", vertical="met2"),
     pitches={"met1": 0.46, "met2": 0.46},
     devices=DEVICES,
+    connectivity=CONNECTIVITY,
+    labels=LABELS,
+    pins=PINS,
 )
