@@ -1,0 +1,266 @@
+Design review of bor33
+======================
+
+This page holds the findings of the design review of the bor33 plan and of
+the second review of the same plan. Each finding gives its failing case, its
+severity, the fix and the test or run that must show the fix, and names the
+pending rows that stand for that test until it exists.
+
+Both reviews were worked by hand from the plan (MOUND architecture) and the
+kits' model files. Their figures are hand estimates and nothing in them has
+been simulated, so each finding stays open until its test has run. Pending
+keys are given as in the locked list of open items. A key such as
+``bor33_sky130:*`` stands for the rows of that design, and the name in
+parentheses is the row or bench concerned (``bor33_sky130:spec:trip_sigma``
+once the list is narrowed).
+
+Summary
+-------
+
+=====  ===========================================================  ========  ======================================================
+No.    Finding                                                      Severity  Status
+=====  ===========================================================  ========  ======================================================
+1      R2 and mirror mismatch reached the trip with a large gain    serious   open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (trip_sigma)
+2      One SG13G2 tile cannot meet the trip σ row                   serious   open, ``prims_sg13g2:*`` and ``bor33_sg13g2:*``. The array generator takes N tiles, but the SG13G2 array and its Monte Carlo are not built.
+3      The current budget left out the resistor tempco              serious   open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (iq), and ``mound:study:vbe_sweep`` (budget lines of the sizing report)
+4      The start-up held the core in its zero state                 serious   open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (startup bench)
+5      The locked power-down ramp row could not be met              serious   open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (ramp_release, ramp_low)
+6      The hysteresis relation was 1.8 times optimistic             moderate  open, ``mound:study:vbe_sweep`` (R_hys), ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (hysteresis)
+7      The ratio fault could void the trip run                      moderate  open, ``mound:fault:ratio_cut``
+8      The switch kick could make the comparator chatter            moderate  open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (edge count of the trip bench)
+9      A VBE sweep at fixed current misses the real core current    moderate  open, ``mound:study:vbe_sweep``
+S1     A low or missing VREF reads as a good supply                 serious   not built, open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``
+S2     The release delay has no value, measurement or limit         moderate  not built, open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``
+=====  ===========================================================  ========  ======================================================
+
+Findings of the design review
+-----------------------------
+
+1. Core mismatch
+~~~~~~~~~~~~~~~~
+
+In the first form of the core, A1 compared the tops of the two branches above
+R2. The 0.59 V across R2 then sat inside a balance of 54 mV of ΔVBE, and a 1 %
+error in branch current moved the trip by about 170 mV. On SKY130 at tt, a
+40-sample Monte Carlo would see a trip σ of 0.36 V or more from one pair of
+4/4 PMOS mirror devices (12 mV·µm), and 38 to 64 mV from a 0.3 % R2 mismatch
+alone. The trip_sigma row allows 25 mV, so the finding is serious.
+
+A1 now drives VREF, both R2 hang from it, and A1 compares X (Q1) with Y (the
+top of R1). An error in R2 or in the branch currents then enters VREF with a
+weight of 0.3 to 0.9 V per unit, depending on the side. The offset of A1 still
+reaches the trip with a gain of about 27, which is why its PMOS input devices
+are about 1400 µm² each on SKY130. The contributions are listed in MOUND
+architecture, section Mismatch budget.
+
+The trip_sigma row on both kits must show the fix. In addition, a DC run at one
+point with the Y-side R2 raised by 1 % must move VREF by the hand value within
+30 %. That value is about +9 mV on SKY130, where the first form gave about
+80 mV. Both runs are open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+
+2. SG13G2 bipolar mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The SG13G2 mismatch model draws the emitter area of each npn13G2 instance with
+a 10 % spread whatever its Nx, which gives 2.6 mV of VBE σ per unit. With one
+tile (one Q1 and eight Q2) and all other devices ideal, a Monte Carlo at tt
+would give 24.8 mV of VREF σ and 63 mV of trip σ. The finding is serious.
+
+SG13G2 therefore uses N tiles of 3x3, each with Q1 in its centre, with N at
+least 16 and set by the mismatch budget (20 to 25 expected). The SKY130 pnp has
+an IS spread of 0.22 %, and one tile is enough there. The array generator
+already takes N tiles as rows and columns. The one-tile SKY130 array meets its
+bipolar_ratio row after extraction at each corner and temperature, but that
+row checks the unit count and not the spread.
+
+A core-only Monte Carlo of VREF with 40 samples on SG13G2 must agree with
+24.8/√N mV within 20 %, and the trip_sigma row on SG13G2 must then pass. The
+SG13G2 array and its Monte Carlo are not built and are open under
+``prims_sg13g2:*`` and ``bor33_sg13g2:*``.
+
+3. Current budget
+~~~~~~~~~~~~~~~~~
+
+On SG13G2 at ff, with rhigh at bcs (0.75 of typical) and 125 °C, the tc1 of
+-2300 ppm/K takes the resistance to 0.795 of its 27 °C value. A copied PTAT
+current then rises by 2.23 times and not by the 1.77 times of the first
+budget. With the leg of MP3 added, that budget reached 6.2 to 6.8 µA against
+the 6 µA limit, and SKY130 reached about 6.0 µA. The finding is serious.
+
+Each line of the budget now carries its own factor, 1.95 (SKY130) and 2.23
+(SG13G2) for copied currents and 1.48 and 1.68 for the divider. The leg of MP3
+is listed, and the typical total is held to 1.9 µA to leave at least 1 µA for
+leakage at 125 °C. The table is in MOUND architecture, section Current budget.
+
+The iq row at ff_hot and 125 °C must pass on both kits, and the sizing
+report's line-by-line figure must agree with the simulated one within 10 % at
+that point. The iq row is open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``,
+and the budget lines under ``mound:study:vbe_sweep`` because the core is not
+sized yet.
+
+4. Start-up polarity
+~~~~~~~~~~~~~~~~~~~~
+
+In the zero state at tt all copied currents are zero. A1 then has no tail
+current and its output floats high, which holds the PMOS output device off.
+Current injected into that gate only holds it at VDD, so the core never starts
+and each bench would read a dead block. The finding is serious.
+
+The start-up now sinks current from the gate of the output device of A1 (or
+sources current into VREF) while the copied core current is below a threshold.
+The threshold lies above the current at which A1 can hold the loop and below
+0.57 of typical, the lowest working current at ss and -40 °C.
+
+The startup bench must settle VREF from the zero state at three corners and
+three temperatures. A copy of the design without the start-up circuit must stay
+at VREF = 0, which shows that the bench can see the dead state. Both are open
+under ``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+
+5. Power-down ramp row
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first locked ramp row took the highest RESET_N after RESET_N first fell
+through VDD/2. On a power-down with tramp = 10 µs at any corner, the window
+therefore opened at RESET_N = VDD/2, about 1.35 V, against a limit of 0.4 V.
+The rising clause ran until RESET_N rose through VDD/2 and had the same fault.
+No design could meet the row, so the finding is serious.
+
+The locked rows now read as below. A fall of RESET_N that never reaches 0.1 V
+while VDD is at or above 0.8 V is a failed measurement.
+
+============  ==============  ===============  ============================================================
+Row           Figure          Limit            Definition
+============  ==============  ===============  ============================================================
+ramp_release  ramp.release_v  at least 2.69 V  VDD at the first instant at or after VDD = 0.8 V when RESET_N is above 0.4 V, on a rising ramp
+ramp_low      ramp.low_max_v  at most 0.4 V    highest RESET_N after it first falls below 0.1 V, while VDD is at or above 0.8 V, on a falling ramp
+============  ==============  ===============  ============================================================
+
+The ramp bench must pass at each corner, tramp and load. At one point, a
+behavioural stand-in with an ideal detector must read about 0 V, and a stand-in
+that releases at VDD = 1.0 V must fail ramp_release. These runs are open under
+``bor33_sky130:*`` and ``bor33_sg13g2:*`` (ramp_release, ramp_low).
+
+6. Hysteresis relation
+~~~~~~~~~~~~~~~~~~~~~~
+
+On SKY130 the first sizing rule set R_hys to 2.86 % of the lower divider for
+80 mV, which gives only 46 mV. A switch of W/L = 1 with its source near VREF
+adds 20 to 30 kΩ with body effect, and the hysteresis falls to 35 to 39 mV,
+below the 40 mV floor of the hysteresis row. The finding is moderate.
+
+The plan now gives the exact relation, with k the ratio VDD/tap at the falling
+trip,
+
+.. math::
+
+   \Delta V = V_\mathrm{fall}\,(1 - 1/k)\,\frac{s}{1 - s},
+   \qquad s = \frac{R_\mathrm{hys}}{R_\mathrm{hys} + R_\mathrm{bot}}.
+
+An 80 mV hysteresis needs s of about 4.9 % on SKY130 and 4.5 % on SG13G2. The
+on-resistance of the switch is held to 5 % of R_hys at ss and -40 °C.
+
+The hysteresis row must pass at each corner and temperature. A unit test must
+match the relation against a direct solution of the divider, and the sizing
+report must agree with simulation within 2 mV at tt. The sizing of R_hys is
+open under ``mound:study:vbe_sweep`` and the hysteresis row under
+``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+
+7. Ratio fault and the trip run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the bipolar ratio cut from 8 to 1 the core has no PTAT solution, and the
+start-up threshold sets the current. The trip then moves to 1.9 to 2.5 V or
+lower. A trip ramp that stops at 2.5 V would leave the figure undefined, and
+signoff would void the run instead of failing it. A void run does not count as
+a catch, so the finding is moderate.
+
+The trip bench now ramps VDD down to 1.2 V, and the locked trip_fall row states
+that a trip outside the window is still measured. The ratio_cut fault must fail
+trip_fall on both kits with a printed figure. The fault is not planted on
+either kit and is open under ``mound:fault:ratio_cut``.
+
+8. Switch kick and chatter
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hysteresis switch couples about 5 fC into roughly 80 fF at the tap, which
+gives a step of about 60 mV for about 0.1 µs. The step is larger than the 20 to
+36 mV of hysteresis seen at the tap, and a fast comparator could toggle several
+times at the trip. The finding is moderate.
+
+The switch is now driven from the latched decision, after the comparator. On
+the slow ramps the trip bench must count one RESET_N edge each way and no more,
+and the count is printed beside the trip. This is open under
+``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+
+9. VBE sweep current
+~~~~~~~~~~~~~~~~~~~~
+
+The core current varies as T/R1(T), by 1.67 times from 27 to 125 °C at tt on
+SG13G2. A VBE sweep at fixed current misses about 0.15 mV/K of VBE slope on
+SG13G2, which is about 60 mV of trip span and 130 ppm/°C of drift. The finding
+is moderate.
+
+The sizing now sweeps VBE(T) at the core current as it varies. The VREF(T)
+predicted by the sizing report must agree with the core bench at -40, 27 and
+125 °C within 5 mV. This is open under ``mound:study:vbe_sweep``.
+
+Noted, not counted
+------------------
+
+Three items were noted without being counted as findings. The npn13G2 model
+is validated from a VBE of about 0.65 V, while the core runs its units at 0.45
+to 0.80 V, so the SG13G2 datasheet must state that the bandgap rests on an
+extrapolated model (``mound:view:datasheet``). With PTAT bias the SG13G2
+comparator tail spans 0.5 to 2.2 times its typical value over the corners,
+which the delay row checks (``bor33_sg13g2:*``). The sign-off of the block is
+about 130 ngspice runs per kit, so each bench run is held to about a minute on
+one core and CI records the time of each step.
+
+Second review
+-------------
+
+The second review of the plan was filed as an issue and was also worked by
+reading only. Its two cases concern the comparator and the release stage. Both
+parts are unbuilt, so the cases are open, and their fixes are to be built into
+the description of the release stage.
+
+S1. A low or missing VREF reads as a good supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator reports a good supply whenever VREF is below the tap, and no
+locked row holds VDD at a level below the trip. On SKY130, let VDD rise from 0
+to 2.5 V in 10 µs and stay there. The tap is at about 1.09 V at once, while
+VREF lags because the gates of A1 at X and Y (about 4 pF) charge through R2
+(about 2 MΩ), about 8 µs per time constant. Until VREF passes the tap, the
+comparator reports a good supply and the release capacitor charges. RESET_N
+can then rise at VDD = 2.5 V if the release delay is shorter than the settling
+of VREF.
+
+The ramp row with tramp = 10 µs misses the case, because VDD is already at
+3.3 V at release. At 1.2 V, ss and -40 °C only leakage sets the decision, and
+the slowest ramp crosses 0.8 to 1.3 V in 1.5 ms, too fast to show it. The case
+releases reset at a low supply and is serious.
+
+The fix is to hold the release capacitor discharged, through a path that needs
+no core bias, until VREF has settled. A project bench must hold VDD at
+several levels from 0.8 to 2.6 V after fast rises and falls, and RESET_N must
+stay low at each level. The bench is added with the release stage, and until
+then the case is open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+
+S2. The release delay has no value, measurement or limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan says only that the delay stage holds RESET_N low for a while after
+the supply has come up. No locked row measures the time from a good-supply
+decision to release, and a release delay of 10 µs would pass each of them. The
+charging current spans 0.57 to 1.95 times typical on SKY130, so the delay
+spreads by about 3.4 times before the spread of the capacitor and of the
+Schmitt threshold is added. The behavioural Verilog model takes the release
+delay as a parameter, and the datasheet must state it. The case is moderate.
+
+The fix is to state a minimum and a maximum release delay, to measure the
+delay at each corner and temperature, and to hold it to those limits in the
+project's own checks, from which the Verilog model and the datasheet take
+their figure. The limits are added with the release stage. Until then the case
+is open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``, and the views under
+``mound:view:verilog`` and ``mound:view:datasheet``.

@@ -1,0 +1,35 @@
+import argparse
+import sys
+
+from mound import tech as kits
+from mound.checks import CheckError, centroid, pins, ring
+
+CHECKS = {"centroid": centroid.check, "ring": ring.check, "pins": pins.check}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mound.checks", description="check generated layouts as read back from GDS")
+    parser.add_argument("check", choices=sorted(CHECKS))
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--kit", default="sky130")
+    args = parser.parse_args(argv)
+    try:
+        tech = kits.get(args.kit)
+    except kits.UnknownKit as error:
+        parser.error(str(error))
+
+    failed = False
+    for path in args.gds:
+        try:
+            result = CHECKS[args.check](path, tech)
+        except CheckError as error:
+            print(f"FAIL {args.check} {path}: {error}")
+            failed = True
+            continue
+        print(result.line())
+        failed = failed or not result.passed
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

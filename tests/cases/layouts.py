@@ -1,0 +1,163 @@
+import random
+
+import klayout.db as db
+
+from mound import build
+
+PITCH = 6900
+EMITTER = 1700
+CENTRE = 20000
+RING = 6000
+RING_WIDTH = 600
+SIDES = ("bottom", "right", "top", "left")
+
+
+class Drawing:
+    """A one-cell layout drawn in database units on the kit's layer numbers."""
+
+    def __init__(self, tech, name="top"):
+        self.tech = tech
+        self.layout = db.Layout()
+        self.layout.dbu = tech.dbu
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layout.layer(*self.tech.layer(layer))).insert(db.Box(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def text(self, layer, string, x, y):
+        self.cell.shapes(self.layout.layer(*self.tech.layer(layer))).insert(db.Text(string, db.Trans(x, y)))
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def roles():
+    """Nets of a 5x5 array by (column, row): dummies around the edge, Q1 in the centre, Q2 around it."""
+    nets = {}
+    for row in range(5):
+        for column in range(5):
+            if row in (0, 4) or column in (0, 4):
+                nets[column, row] = "B"
+            elif (column, row) == (2, 2):
+                nets[column, row] = "E1"
+            else:
+                nets[column, row] = "E2"
+    return nets
+
+
+def pnp_array(path, tech, moves=None, nets=None, odd=None):
+    """A 5x5 pnp array, each emitter on its own met1 pad named after its net.
+
+    moves shifts a net's units in nm, and the emitters of the odd net grow by 1 nm to the right."""
+    moves = moves or {}
+    nets = nets or roles()
+    drawing = Drawing(tech)
+    for (column, row), net in nets.items():
+        dx, dy = moves.get(net, (0, 0))
+        x = CENTRE + (column - 2) * PITCH + dx
+        y = CENTRE + (row - 2) * PITCH + dy
+        drawing.box("diff", x - EMITTER, y - EMITTER, x + EMITTER + (net == odd), y + EMITTER)
+        drawing.square("psdm", x, y, EMITTER + 125)
+        drawing.square("nwell", x, y, EMITTER + 1000)
+        drawing.square("licon", x, y, 85)
+        drawing.square("li1", x, y, EMITTER)
+        drawing.square("mcon", x, y, 85)
+        drawing.square("met1", x, y, EMITTER - 200)
+        drawing.text("met1_label", net, x, y)
+    reach = 2 * PITCH + EMITTER + 2000
+    drawing.square("pnp_marker", CENTRE, CENTRE, reach)
+    return drawing.write(path)
+
+
+def no_units(path, tech):
+    drawing = Drawing(tech)
+    drawing.square("diff", CENTRE, CENTRE, EMITTER)
+    drawing.square("met1", CENTRE, CENTRE, EMITTER)
+    drawing.text("met1_label", "E1", CENTRE, CENTRE)
+    return drawing.write(path)
+
+
+def garbled(path):
+    path.write_bytes(random.Random(130).randbytes(4096))
+    return path
+
+
+def two_tops(path, tech):
+    drawing = Drawing(tech)
+    drawing.square("met1", 0, 0, 100)
+    other = drawing.layout.create_cell("other")
+    other.shapes(drawing.layout.layer(*tech.layer("met1"))).insert(db.Box(0, 0, 200, 200))
+    return drawing.write(path)
+
+
+def ring(drawing, x, y, cuts=None, without=()):
+    """A closed p-tap ring with its lower left corner at (x, y), drawn side by side as the generator does.
+
+    cuts maps a side to how many licons and mcons it keeps, and without holds (side, layer) pairs left out."""
+    cuts = cuts or {}
+    outer = (x, y, x + RING, y + RING)
+    bands = {
+        "bottom": (x, y, x + RING, y + RING_WIDTH),
+        "right": (x + RING - RING_WIDTH, y + RING_WIDTH, x + RING, y + RING - RING_WIDTH),
+        "top": (x, y + RING - RING_WIDTH, x + RING, y + RING),
+        "left": (x, y + RING_WIDTH, x + RING_WIDTH, y + RING - RING_WIDTH),
+    }
+    for side, band in bands.items():
+        for layer in ("tap", "li1", "met1"):
+            if (side, layer) not in without:
+                drawing.box(layer, *band)
+        for layer, step in (("licon", 340), ("mcon", 360)):
+            if (side, layer) in without:
+                continue
+            for centre in _row(band, step, side in ("bottom", "top"))[:cuts.get(side)]:
+                drawing.square(layer, *centre, 85)
+    return outer
+
+
+def _row(band, step, along_x):
+    x0, y0, x1, y1 = band
+    if along_x:
+        return [(x, (y0 + y1) // 2) for x in range(x0 + 300, x1 - 299, step)]
+    return [((x0 + x1) // 2, y) for y in range(y0 + 300, y1 - 299, step)]
+
+
+def guard_rings(path, tech, rings=({},)):
+    """Rings side by side, one for each entry of keyword arguments to ring()."""
+    drawing = Drawing(tech)
+    for number, faults in enumerate(rings):
+        ring(drawing, 2000 + number * (RING + 2000), 2000, **faults)
+    return drawing.write(path)
+
+
+def plain_tap(path, tech):
+    drawing = Drawing(tech)
+    drawing.box("tap", 0, 0, 2000, 600)
+    drawing.square("licon", 300, 300, 85)
+    return drawing.write(path)
+
+
+def pins(path, tech, placed=(), loose=(), bare=()):
+    """met1 pins as (name, x, y), each a 140 nm square with its text at the centre. loose texts have no
+    shape and bare shapes have no text."""
+    drawing = Drawing(tech)
+    for name, x, y in placed:
+        drawing.square("met1", x, y, 70)
+        drawing.square("met1_pin", x, y, 70)
+        drawing.text("met1_pin", name, x, y)
+    for name, x, y in loose:
+        drawing.text("met1_pin", name, x, y)
+    for x, y in bare:
+        drawing.square("met1_pin", x, y, 70)
+    if not (placed or loose or bare):
+        drawing.square("met1", 0, 0, 70)
+    return drawing.write(path)
+
+
+def real(out):
+    """The generator's own cells, written by mound.build into out."""
+    build.main(["sky130", "--out", str(out)])
+    return out / "sky130" / "gds"

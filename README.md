@@ -1,0 +1,36 @@
+# MOUND
+
+MOUND generates bor33, a brown-out and power-on-reset monitor for a 3.3 V rail, on SKY130 and IHP SG13G2. A bandgap core made of a common-centroid bipolar array, two equal resistors R2 and one R1 sets the reference, a resistor divider with a hysteresis tap compares the supply against it, and a delay stage holds RESET_N low after the supply has come up. Every layout and netlist is drawn from Python: a technology table per kit in `mound/tech`, device bodies in `mound/devices`, primitives in `mound/primitives` and the project's own layout checks in `mound/checks`.
+
+The block itself is not built yet. What exists today is the SKY130 technology table, the pnp_05v5 unit, the guard ring and the bipolar array (cell `bipolar_array`, one 3x3 tile with a dummy ring), with their netlists, layout checks and sign-off.
+
+## Set-up and use
+
+On a fresh machine with the tools below on PATH and `../shared` beside the clone:
+
+    make          # builds every layout and netlist of every kit into build/
+    make check    # runs the tests, the layout checks and signoff run on every configuration, then prints signoff/pending
+
+`make` makes a Python venv in build/venv with the packages named in pyproject.toml. `.ci/run` does the same from an empty HOME and prints the wall time of each step.
+
+## Sign-off
+
+The project is judged by `signoff`, a sign-off command that must be installed on the machine (`signoff help` describes it). Each configuration in `signoff/` includes its locked limits file. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`, the list of open items that `make check` prints.
+
+| Configuration | Holds |
+|---|---|
+| signoff/prims_sky130.toml | bipolar_array and guard_ring on SKY130, the dvbe bench and the planted faults |
+| signoff/prims_sg13g2.toml | SG13G2 primitives (not built yet) |
+| signoff/bor33_sky130.toml, signoff/bor33_sg13g2.toml | the block on each kit (not built yet, every row open) |
+
+## Tools
+
+| Tool | Version driven | Notes |
+|---|---|---|
+| ngspice | 45 | batch mode, one thread a run |
+| Magic | 8.3 | DRC and extraction, through signoff |
+| netgen | 1.5 | LVS, through signoff |
+| KLayout | 0.30 | DRC through signoff; the klayout.db module comes from PyPI's `klayout` 0.30 package, the nearest served to the installed KLayout 0.30 |
+| Python | 3.11 | numpy, scipy, sympy, jinja2 and pytest from PyPI |
+
+The kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2).
