@@ -20,9 +20,9 @@ gds: $(VENV)/installed
 	@for kit in $(KITS); do $(PY) -m mound.build $$kit || exit 1; done
 
 layout-checks: gds
-	$(PY) -m mound.checks centroid $(GDS)/bipolar_array.gds
-	$(PY) -m mound.checks ring $(GDS)/bipolar_array.gds $(GDS)/guard_ring.gds
-	$(PY) -m mound.checks pins $(GDS)/bipolar_array.gds $(GDS)/guard_ring.gds
+	$(PY) -m mound.checks centroid $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds
+	$(PY) -m mound.checks ring $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds $(GDS)/guard_ring.gds
+	$(PY) -m mound.checks pins $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds $(GDS)/guard_ring.gds
 
 test: gds
 	$(PY) -m pytest -q tests

@@ -9,10 +9,11 @@ pending rows that stand for that test until it exists.
 Both reviews were worked by hand from the plan (MOUND architecture) and the
 kits' model files. Their figures are hand estimates and nothing in them has
 been simulated, so each finding stays open until its test has run. Pending
-keys are given as in the locked list of open items. A key such as
-``bor33_sky130:*`` stands for the rows of that design, and the name in
-parentheses is the row or bench concerned (``bor33_sky130:spec:trip_sigma``
-once the list is narrowed).
+keys are those of the project's list of open items. A key such as
+``bor33_*:spec:iq`` stands for the same row on both kits
+(``bor33_sky130:spec:iq`` and ``bor33_sg13g2:spec:iq``). A bench that has no
+row of its own yet (the startup bench, the edge count of the trip bench) is
+part of the unbuilt block and is open with the rows of that block.
 
 Summary
 -------
@@ -20,17 +21,17 @@ Summary
 =====  ===========================================================  ========  ======================================================
 No.    Finding                                                      Severity  Status
 =====  ===========================================================  ========  ======================================================
-1      R2 and mirror mismatch reached the trip with a large gain    serious   open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (trip_sigma)
-2      One SG13G2 tile cannot meet the trip σ row                   serious   open, ``prims_sg13g2:*`` and ``bor33_sg13g2:*``. The array generator takes N tiles, but the SG13G2 array and its Monte Carlo are not built.
-3      The current budget left out the resistor tempco              serious   open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (iq), and ``mound:study:vbe_sweep`` (budget lines of the sizing report)
-4      The start-up held the core in its zero state                 serious   open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (startup bench)
-5      The locked power-down ramp row could not be met              serious   open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (ramp_release, ramp_low)
-6      The hysteresis relation was 1.8 times optimistic             moderate  open, ``mound:study:vbe_sweep`` (R_hys), ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (hysteresis)
+1      R2 and mirror mismatch reached the trip with a large gain    serious   open, ``bor33_*:spec:trip_sigma``
+2      One SG13G2 tile cannot meet the trip σ row                   serious   open, ``prims_sg13g2:spec:bipolar_ratio`` and ``bor33_sg13g2:spec:trip_sigma``. The array generator takes N tiles, but the SG13G2 array and its Monte Carlo are not built.
+3      The current budget left out the resistor tempco              serious   open, ``bor33_*:spec:iq`` and ``mound:study:vbe_sweep`` (budget lines of the sizing report)
+4      The start-up held the core in its zero state                 serious   open with the unbuilt block (startup bench)
+5      The locked power-down ramp row could not be met              serious   open, ``bor33_*:spec:ramp_release`` and ``bor33_*:spec:ramp_low``
+6      The hysteresis relation was 1.8 times optimistic             moderate  open, ``mound:study:vbe_sweep`` (R_hys) and ``bor33_*:spec:hysteresis``
 7      The ratio fault could void the trip run                      moderate  open, ``mound:fault:ratio_cut``
-8      The switch kick could make the comparator chatter            moderate  open, ``bor33_sky130:*`` and ``bor33_sg13g2:*`` (edge count of the trip bench)
+8      The switch kick could make the comparator chatter            moderate  open with the unbuilt block (edge count of the trip bench)
 9      A VBE sweep at fixed current misses the real core current    moderate  open, ``mound:study:vbe_sweep``
-S1     A low or missing VREF reads as a good supply                 serious   not built, open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``
-S2     The release delay has no value, measurement or limit         moderate  not built, open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``
+S1     A low or missing VREF reads as a good supply                 serious   not built, open, ``bor33_*:spec:hold_low``
+S2     The release delay has no value, measurement or limit         moderate  not built, open, ``bor33_*:spec:release_delay``
 =====  ===========================================================  ========  ======================================================
 
 Findings of the design review
@@ -56,7 +57,7 @@ architecture, section Mismatch budget.
 The trip_sigma row on both kits must show the fix. In addition, a DC run at one
 point with the Y-side R2 raised by 1 % must move VREF by the hand value within
 30 %. That value is about +9 mV on SKY130, where the first form gave about
-80 mV. Both runs are open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+80 mV. Both runs are open under ``bor33_*:spec:trip_sigma``.
 
 2. SG13G2 bipolar mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -76,7 +77,7 @@ row checks the unit count and not the spread.
 A core-only Monte Carlo of VREF with 40 samples on SG13G2 must agree with
 24.8/√N mV within 20 %, and the trip_sigma row on SG13G2 must then pass. The
 SG13G2 array and its Monte Carlo are not built and are open under
-``prims_sg13g2:*`` and ``bor33_sg13g2:*``.
+``prims_sg13g2:spec:bipolar_ratio`` and ``bor33_sg13g2:spec:trip_sigma``.
 
 3. Current budget
 ~~~~~~~~~~~~~~~~~
@@ -94,7 +95,7 @@ leakage at 125 °C. The table is in MOUND architecture, section Current budget.
 
 The iq row at ff_hot and 125 °C must pass on both kits, and the sizing
 report's line-by-line figure must agree with the simulated one within 10 % at
-that point. The iq row is open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``,
+that point. The iq row is open under ``bor33_*:spec:iq``,
 and the budget lines under ``mound:study:vbe_sweep`` because the core is not
 sized yet.
 
@@ -114,7 +115,7 @@ The threshold lies above the current at which A1 can hold the loop and below
 The startup bench must settle VREF from the zero state at three corners and
 three temperatures. A copy of the design without the start-up circuit must stay
 at VREF = 0, which shows that the bench can see the dead state. Both are open
-under ``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+with the unbuilt block.
 
 5. Power-down ramp row
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -138,7 +139,7 @@ ramp_low      ramp.low_max_v  at most 0.4 V    highest RESET_N after it first fa
 The ramp bench must pass at each corner, tramp and load. At one point, a
 behavioural stand-in with an ideal detector must read about 0 V, and a stand-in
 that releases at VDD = 1.0 V must fail ramp_release. These runs are open under
-``bor33_sky130:*`` and ``bor33_sg13g2:*`` (ramp_release, ramp_low).
+``bor33_*:spec:ramp_release`` and ``bor33_*:spec:ramp_low``.
 
 6. Hysteresis relation
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -163,7 +164,7 @@ The hysteresis row must pass at each corner and temperature. A unit test must
 match the relation against a direct solution of the divider, and the sizing
 report must agree with simulation within 2 mV at tt. The sizing of R_hys is
 open under ``mound:study:vbe_sweep`` and the hysteresis row under
-``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+``bor33_*:spec:hysteresis``.
 
 7. Ratio fault and the trip run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -189,8 +190,8 @@ times at the trip. The finding is moderate.
 
 The switch is now driven from the latched decision, after the comparator. On
 the slow ramps the trip bench must count one RESET_N edge each way and no more,
-and the count is printed beside the trip. This is open under
-``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+and the count is printed beside the trip. This is open with the unbuilt
+block, beside ``bor33_*:spec:trip_fall``.
 
 9. VBE sweep current
 ~~~~~~~~~~~~~~~~~~~~
@@ -212,7 +213,7 @@ is validated from a VBE of about 0.65 V, while the core runs its units at 0.45
 to 0.80 V, so the SG13G2 datasheet must state that the bandgap rests on an
 extrapolated model (``mound:view:datasheet``). With PTAT bias the SG13G2
 comparator tail spans 0.5 to 2.2 times its typical value over the corners,
-which the delay row checks (``bor33_sg13g2:*``). The sign-off of the block is
+which the delay row checks (``bor33_sg13g2:spec:delay``). The sign-off of the block is
 about 130 ngspice runs per kit, so each bench run is held to about a minute on
 one core and CI records the time of each step.
 
@@ -244,8 +245,12 @@ releases reset at a low supply and is serious.
 The fix is to hold the release capacitor discharged, through a path that needs
 no core bias, until VREF has settled. A project bench must hold VDD at
 several levels from 0.8 to 2.6 V after fast rises and falls, and RESET_N must
-stay low at each level. The bench is added with the release stage, and until
-then the case is open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``.
+stay low at each level. The project's bor33 configurations on both kits hold
+this as the row hold_low: VDD rises from 0 V in 10 µs, or falls from 3.3 V in
+10 µs, to 0.8, 1.2, 1.6, 2.0, 2.3 or 2.6 V and stays there for 1 ms, and the
+highest RESET_N over each hold must be at most 0.4 V. The bench is built with
+the release stage, and until then the row is open under
+``bor33_*:spec:hold_low``.
 
 S2. The release delay has no value, measurement or limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -261,6 +266,11 @@ delay as a parameter, and the datasheet must state it. The case is moderate.
 The fix is to state a minimum and a maximum release delay, to measure the
 delay at each corner and temperature, and to hold it to those limits in the
 project's own checks, from which the Verilog model and the datasheet take
-their figure. The limits are added with the release stage. Until then the case
-is open under ``bor33_sky130:*`` and ``bor33_sg13g2:*``, and the views under
-``mound:view:verilog`` and ``mound:view:datasheet``.
+their figure. The project's bor33 configurations hold it as the row
+release_delay: VDD steps from 2.5 V, held until RESET_N is low and settled, to
+3.3 V in 1 µs, and the time from the start of the step to RESET_N rising
+through VDD/2 must lie between 30 and 300 µs at every corner and temperature.
+The window of ten to one leaves room for the 3.4 times current spread and the
+spread of the capacitor and the threshold. The bench is built with the release
+stage, and until then the row is open under ``bor33_*:spec:release_delay``,
+and the views under ``mound:view:verilog`` and ``mound:view:datasheet``.

@@ -7,6 +7,7 @@ from mound.primitives import bipolar_array, testcells
 CELLS = {
     "sky130": {
         "bipolar_array": lambda tech: bipolar_array.build(tech)[:2],
+        "bipolar_array_4x4": lambda tech: bipolar_array.build(tech, (4, 4), "bipolar_array_4x4")[:2],
         "guard_ring": lambda tech: testcells.guard_ring_cell(tech),
     },
 }

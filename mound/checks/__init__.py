@@ -14,7 +14,7 @@ class Result:
     file: str
     passed: bool
     measure: str
-    figure: float = None
+    figure: float | None = None
     unit: str = ""
     messages: list = dataclasses.field(default_factory=list)
 

@@ -22,7 +22,7 @@ class Unit:
 
 def check(path, tech, groups=("E1", "E2")):
     layout, top = load(path)
-    result = Result("centroid", str(path), False, "worst centroid offset", None, "nm")
+    result = Result("centroid", str(path), False, "worst centroid distance from the array centre", None, "nm")
     layers = tech.device("pnp_05v5").params["emitter_layers"]
     emitters = region(layout, top, tech, layers[0])
     for name in layers[1:]:
@@ -108,7 +108,10 @@ def _units(layout, top, tech, emitters, groups, messages):
 
 
 def _lines(units, low, high, along):
-    """Rows or columns: units whose emitters overlap across the line, ordered along it."""
+    """Rows or columns: units whose emitters overlap across the line, ordered along it.
+
+    Grouping by equal centres would put a unit moved by a grid step into a line of its own and blame a missing
+    dummy, so units share a line when their emitters overlap."""
     lines, reach = [], None
     for unit in sorted(units, key=low):
         if lines and low(unit) < reach:
