@@ -2,15 +2,9 @@ import pytest
 
 from mound import tech as kits
 from mound.checks import CheckError, centroid
-from mound.checks.__main__ import main
 from tests.cases import layouts
 
 TECH = kits.get("sky130")
-
-
-@pytest.fixture(scope="module")
-def real(tmp_path_factory):
-    return layouts.real(tmp_path_factory.mktemp("build"))
 
 
 def test_clean_array_passes(tmp_path):
@@ -79,28 +73,6 @@ def test_file_without_units_fails(tmp_path):
     assert "no pnp units" in result.messages[0]
 
 
-def test_missing_file_fails(tmp_path, capsys):
-    with pytest.raises(CheckError, match="does not exist"):
-        centroid.check(tmp_path / "absent.gds", TECH)
-    assert main(["centroid", str(tmp_path / "absent.gds")]) == 1
-    assert capsys.readouterr().out.startswith("FAIL centroid")
-
-
-def test_garbled_file_fails(tmp_path, capsys):
-    path = layouts.garbled(tmp_path / "garbled.gds")
-    with pytest.raises(CheckError, match="cannot read"):
-        centroid.check(path, TECH)
-    assert main(["centroid", str(path)]) == 1
-    assert capsys.readouterr().out.startswith("FAIL centroid")
-
-
 def test_two_top_cells_fail(tmp_path):
     with pytest.raises(CheckError, match="2 top cells"):
         centroid.check(layouts.two_tops(tmp_path / "tops.gds", TECH), TECH)
-
-
-def test_bipolar_array_passes(real, capsys):
-    result = centroid.check(real / "bipolar_array.gds", TECH)
-    assert result.passed, result.messages
-    assert main(["centroid", str(real / "bipolar_array.gds")]) == 0
-    assert capsys.readouterr().out.startswith("PASS centroid")

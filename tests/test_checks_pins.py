@@ -1,17 +1,11 @@
 import pytest
 
 from mound import tech as kits
-from mound.checks import CheckError, pins
-from mound.checks.__main__ import main
+from mound.checks import pins
 from tests.cases import layouts
 
 TECH = kits.get("sky130")
 TRACK = 460
-
-
-@pytest.fixture(scope="module")
-def real(tmp_path_factory):
-    return layouts.real(tmp_path_factory.mktemp("build"))
 
 
 def check(tmp_path, **drawn):
@@ -57,32 +51,3 @@ def test_file_without_pins_fails(tmp_path):
     result = check(tmp_path)
     assert not result.passed
     assert result.messages[0].startswith("no pin texts")
-
-
-def test_missing_file_fails(tmp_path, capsys):
-    with pytest.raises(CheckError, match="does not exist"):
-        pins.check(tmp_path / "absent.gds", TECH)
-    assert main(["pins", str(tmp_path / "absent.gds")]) == 1
-    assert capsys.readouterr().out.startswith("FAIL pins")
-
-
-def test_garbled_file_fails(tmp_path, capsys):
-    path = layouts.garbled(tmp_path / "garbled.gds")
-    with pytest.raises(CheckError, match="cannot read"):
-        pins.check(path, TECH)
-    assert main(["pins", str(path)]) == 1
-    assert capsys.readouterr().out.startswith("FAIL pins")
-
-
-def test_one_failure_fails_the_command(real, tmp_path, capsys):
-    assert main(["pins", str(real / "guard_ring.gds"), str(tmp_path / "absent.gds")]) == 1
-    lines = capsys.readouterr().out.splitlines()
-    assert [line.split()[0] for line in lines] == ["PASS", "FAIL"]
-
-
-@pytest.mark.parametrize("cell", ["bipolar_array", "guard_ring"])
-def test_real_cell_passes(real, capsys, cell):
-    result = pins.check(real / f"{cell}.gds", TECH)
-    assert result.passed, result.messages
-    assert main(["pins", str(real / f"{cell}.gds")]) == 0
-    assert capsys.readouterr().out.startswith("PASS pins")

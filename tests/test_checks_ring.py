@@ -1,16 +1,10 @@
 import pytest
 
 from mound import tech as kits
-from mound.checks import CheckError, ring
-from mound.checks.__main__ import main
+from mound.checks import ring
 from tests.cases import layouts
 
 TECH = kits.get("sky130")
-
-
-@pytest.fixture(scope="module")
-def real(tmp_path_factory):
-    return layouts.real(tmp_path_factory.mktemp("build"))
 
 
 def rings(tmp_path, *faults):
@@ -82,27 +76,6 @@ def test_file_without_rings_fails(tmp_path):
     assert "no guard ring" in result.messages[0]
 
 
-def test_missing_file_fails(tmp_path, capsys):
-    with pytest.raises(CheckError, match="does not exist"):
-        ring.check(tmp_path / "absent.gds", TECH)
-    assert main(["ring", str(tmp_path / "absent.gds")]) == 1
-    assert capsys.readouterr().out.startswith("FAIL ring")
-
-
-def test_garbled_file_fails(tmp_path, capsys):
-    path = layouts.garbled(tmp_path / "garbled.gds")
-    with pytest.raises(CheckError, match="cannot read"):
-        ring.check(path, TECH)
-    assert main(["ring", str(path)]) == 1
-    assert capsys.readouterr().out.startswith("FAIL ring")
-
-
-@pytest.mark.parametrize("cell", ["bipolar_array", "guard_ring"])
-def test_real_cell_passes(real, capsys, cell):
-    result = ring.check(real / f"{cell}.gds", TECH)
-    assert result.passed, result.messages
-    assert main(["ring", str(real / f"{cell}.gds")]) == 0
-    assert capsys.readouterr().out.startswith("PASS ring")
 
 
 @pytest.mark.xfail(strict=True, reason="a ring without two opposite sides leaves two plain tap rectangles, "

@@ -1,4 +1,6 @@
+import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -51,3 +53,12 @@ def test_grid_rounding(value, snapped, raised):
     sky130 = tech.get("sky130")
     assert sky130.snap(value) == pytest.approx(snapped, abs=1e-9)
     assert sky130.ceil(value) == pytest.approx(raised, abs=1e-9)
+
+
+def test_rule_names_are_the_decks_own():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    decks = [Path(root, "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"), Path(root, "sky130A/libs.tech/magic/sky130A.tech")]
+    text = "\n".join(deck.read_text(errors="replace") for deck in decks)
+    for name, rule in tech.get("sky130").rules.items():
+        spellings = {rule.name, rule.name.replace("difftap.", "diff/tap.")}
+        assert any(re.search(rf"(?<![\w.]){re.escape(spelling)}(?![0-9])", text) for spelling in spellings), (name, rule.name)

@@ -48,22 +48,13 @@ class Tech:
     pins: dict = dataclasses.field(default_factory=dict)
 
     def layer(self, name):
-        try:
-            return self.layers[name]
-        except KeyError:
-            raise KeyError(f"{self.name} has no layer {name!r}") from None
+        return _lookup(self.layers, name, self.name, "layer")
 
     def rule(self, name):
-        try:
-            return self.rules[name].value
-        except KeyError:
-            raise KeyError(f"{self.name} has no rule {name!r}") from None
+        return _lookup(self.rules, name, self.name, "rule").value
 
     def device(self, name):
-        try:
-            return self.devices[name]
-        except KeyError:
-            raise KeyError(f"{self.name} has no device {name!r}") from None
+        return _lookup(self.devices, name, self.name, "device")
 
     def snap(self, value):
         """value in um on the manufacturing grid, rounding half away from zero."""
@@ -76,6 +67,13 @@ class Tech:
 
     def to_dbu(self, value):
         return int(round(self.snap(value) / self.dbu))
+
+
+def _lookup(table, name, kit, what):
+    try:
+        return table[name]
+    except KeyError:
+        raise KeyError(f"{kit} has no {what} {name!r}") from None
 
 
 def get(kit):

@@ -29,7 +29,7 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
-# values in um, each with the name of the kit's periphery rule it comes from
+# values in um, each with the name that the kit's KLayout or Magic deck prints for its rule
 RULES = {
     "nwell_width": Rule(0.84, "nwell.1"),
     "nwell_space": Rule(1.27, "nwell.2a"),
@@ -39,8 +39,8 @@ RULES = {
     "nwell_space_ndiff": Rule(0.34, "difftap.9"),
     "nwell_enclose_ntap": Rule(0.18, "difftap.10"),
     "ptap_space_nwell": Rule(0.13, "difftap.11"),
-    "implant_width": Rule(0.38, "nsd.2"),
-    "implant_space": Rule(0.38, "nsd.1"),
+    "implant_width": Rule(0.38, "nsdm.2"),
+    "implant_space": Rule(0.38, "nsdm.1"),
     "implant_enclose_difftap": Rule(0.125, "psd.5a"),
     "licon_size": Rule(0.17, "licon.1"),
     "licon_space": Rule(0.17, "licon.2"),
