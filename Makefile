@@ -5,7 +5,7 @@ KITS := sky130
 CONFIGS := prims_sky130 prims_sg13g2 bor33_sky130 bor33_sg13g2
 GDS := build/sky130/gds
 
-.PHONY: all gds layout-checks test signoff pending check clean
+.PHONY: all gds views layout-checks test signoff pending check clean
 
 all: gds
 
@@ -18,6 +18,10 @@ $(VENV)/installed: pyproject.toml
 
 gds: $(VENV)/installed
 	@for kit in $(KITS); do $(PY) -m mound.build $$kit || exit 1; done
+
+# after a change to a generator, refresh the committed netlists and commit them
+views: gds
+	@for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/netlist/*.spice views/$$kit/; done
 
 layout-checks: gds
 	$(PY) -m mound.checks centroid $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds

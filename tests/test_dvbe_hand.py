@@ -25,8 +25,8 @@ CARD = {
 }
 
 
-def hand_ratio(celsius, unit_current=0.3e-6, card=CARD):
-    """dVBE/(VT ln 8) of one unit against eight at equal emitter currents, from the card by hand.
+def hand_ratio(celsius, unit_current=0.3e-6, card=CARD, units=8):
+    """dVBE/(VT ln 8) of one unit against several at equal emitter currents, from the card by hand.
 
     The reverse Early voltage VAR matters here: with base and collector both at ground, q1 = 1/(1 - VEB/VAR),
     and VEB differs by about 54 mV between the two sides, which adds about 0.7 % to the ratio.
@@ -46,13 +46,18 @@ def hand_ratio(celsius, unit_current=0.3e-6, card=CARD):
             return collector * (1 + 1 / beta) + leakage * math.exp(volts / (card["ne"] * vt)) - current
         return brentq(balance, 0.2, 1.0)
 
-    return (veb(unit_current) - veb(unit_current / 8)) / (vt * math.log(8))
+    return (veb(unit_current) - veb(unit_current / units)) / (vt * math.log(8))
 
 
 def test_hand_ratio_sense():
     assert 1.0 < hand_ratio(27) < 1.02
     ideal = dict(CARD, var=1e12, ise=0.0, nf=1.0, tnf1=0.0, tnf2=0.0)
     assert hand_ratio(27, card=ideal) == pytest.approx(1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("units", [7, 9])
+def test_wrong_unit_count_leaves_the_window(units):
+    assert not 0.98 <= hand_ratio(27, units=units) <= 1.06
 
 
 def test_dvbe_deck_against_hand_value():
