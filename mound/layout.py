@@ -58,16 +58,6 @@ class Canvas:
                 placed.append(self.box(layer, left, bottom, left + size, bottom + size))
         return placed
 
-    def ring_cuts(self, layer, x0, y0, x1, y1, width, size, space, corner_clear=0.0):
-        """Cuts along the middle of each side of a ring, kept clear of the corners by corner_clear."""
-        middle = width / 2
-        for side in ("bottom", "top"):
-            y = y0 + middle if side == "bottom" else y1 - middle
-            self.cuts(layer, x0 + corner_clear, y - size / 2, x1 - corner_clear, y + size / 2, size, space, along="x")
-        for side in ("left", "right"):
-            x = x0 + middle if side == "left" else x1 - middle
-            self.cuts(layer, x - size / 2, y0 + width + corner_clear, x + size / 2, y1 - width - corner_clear, size, space, along="y")
-
     def label(self, layer, text, x, y):
         self.cell.shapes(self.index(layer)).insert(db.Text(text, db.Trans(db.Point(self.dbu(x), self.dbu(y)))))
 
@@ -77,13 +67,6 @@ class Canvas:
         self.centred(f"{metal}_pin", x, y, width, height)
         self.label(f"{metal}_pin", text, x, y)
         self.label(f"{metal}_label", text, x, y)
-
-    def place(self, other, x, y):
-        self.cell.insert(db.CellInstArray(other.cell.cell_index(), db.Trans(db.Point(self.dbu(x), self.dbu(y)))))
-
-    def bbox(self):
-        box = self.cell.bbox()
-        return box.left * self.tech.dbu, box.bottom * self.tech.dbu, box.right * self.tech.dbu, box.top * self.tech.dbu
 
     def write(self, path):
         self.layout.write(str(path))

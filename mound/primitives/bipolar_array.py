@@ -65,7 +65,7 @@ def build(tech, tiles=(1, 1), name="bipolar_array"):
     ring_width = 0.6
     pitch = unit_pitch(tech)
     collector_width = tech.snap((pitch - tech.rule("difftap_space")) / 2 - shape.collector_inner)
-    columns, rows = 3 * tiles[0] + 2, 3 * tiles[1] + 2
+    _, columns, rows = roles(tiles)
 
     # the array's half size out to the n-tap ring, so that its centre can sit on a routing grid point
     half_x = (columns - 1) / 2 * pitch + shape.collector_inner + collector_width
@@ -111,7 +111,7 @@ def build(tech, tiles=(1, 1), name="bipolar_array"):
     canvas.region("li1", mesh)
     canvas.region("met1", mesh)
 
-    straps = _straps(canvas, units, shape, n_ring)
+    straps = _straps(canvas, units, shape)
     pins = _bars_and_pins(canvas, straps, n_ring, p_ring, track)
 
     netlist = render("bipolar_array.spice.j2", name=name, tiles=tiles[0] * tiles[1], ports=PORTS,
@@ -137,8 +137,10 @@ def strap_offsets(tech):
     return {"E1": -track, "E2": track, "B": base}
 
 
-def _straps(canvas, units, shape, n_ring):
-    """Vertical met2 straps: one for the bases of each column and one for each emitter net that the column holds."""
+def _straps(canvas, units, shape):
+    """Vertical met2 straps: one for the bases of each column and one for each emitter net that the column holds.
+
+    An emitter strap runs over the column's other units too, with vias only on its own net's pads."""
     tech = canvas.tech
     via, space = tech.rule("via_size"), tech.rule("via_space")
     offsets = strap_offsets(tech)
@@ -148,7 +150,6 @@ def _straps(canvas, units, shape, n_ring):
         for net in nets:
             x = tech.snap(unit.x + offsets[net])
             straps.setdefault((net, x), []).append(unit)
-    # an emitter strap of a column also crosses that column's other units, unconnected
     found = []
     for (net, x), members in sorted(straps.items()):
         for unit in members:
