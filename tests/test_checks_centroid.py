@@ -76,3 +76,12 @@ def test_file_without_units_fails(tmp_path):
 def test_two_top_cells_fail(tmp_path):
     with pytest.raises(CheckError, match="2 top cells"):
         centroid.check(layouts.two_tops(tmp_path / "tops.gds", TECH), TECH)
+
+
+@pytest.mark.parametrize("net", ["FLOAT", "E3"])
+def test_dummy_off_the_base_fails(tmp_path, net):
+    nets = layouts.roles()
+    nets[0, 0] = net
+    result = centroid.check(layouts.pnp_array(tmp_path / "array.gds", TECH, nets=nets), TECH)
+    assert not result.passed
+    assert any("neither matched nor a dummy tied to B" in message for message in result.messages)

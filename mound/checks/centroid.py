@@ -20,7 +20,7 @@ class Unit:
         return self.box.bottom + self.box.top
 
 
-def check(path, tech, groups=("E1", "E2")):
+def check(path, tech, groups=("E1", "E2"), dummy="B"):
     layout, top = load(path)
     result = Result("centroid", str(path), False, "worst centroid distance from the array centre", None, "nm")
     layers = tech.device("pnp_05v5").params["emitter_layers"]
@@ -32,7 +32,11 @@ def check(path, tech, groups=("E1", "E2")):
         result.messages.append(f"no pnp units, the layers {', '.join(layers)} never overlap")
         return result
 
-    units = _units(layout, top, tech, emitters, groups, result.messages)
+    units = _units(layout, top, tech, emitters, (*groups, dummy), result.messages)
+    for unit in units:
+        if unit.net is None:
+            result.messages.append(f"the unit at ({um(layout, unit.x2, True)}, {um(layout, unit.y2, True)}) um is on none of "
+                                   f"{', '.join((*groups, dummy))}, so it is neither matched nor a dummy tied to {dummy}")
     array = emitters.bbox()
     centre = (array.left + array.right, array.bottom + array.top)
     limit = 2 * steps(layout, tech.grid, "manufacturing grid")
@@ -70,7 +74,7 @@ def check(path, tech, groups=("E1", "E2")):
 
 
 def _units(layout, top, tech, emitters, groups, messages):
-    """Each emitter with the group its net is named after, or None for a dummy."""
+    """Each emitter with the name of its net among those asked for, or None where it is on none of them."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
     for names in tech.connectivity:
