@@ -76,8 +76,6 @@ def test_file_without_rings_fails(tmp_path):
     assert "no guard ring" in result.messages[0]
 
 
-
-
 @pytest.mark.xfail(strict=True, reason="a ring without two opposite sides leaves two plain tap rectangles, "
                                        "which the check skips as taps")
 def test_ring_without_opposite_sides_fails(tmp_path):
