@@ -34,8 +34,10 @@ A guard ring is a closed tap ring around a box, drawn as four side strips
 (bottom and top across the full width, left and right between them). Every
 side holds a row of licons along its middle, li1 over the whole side, a row of
 mcons and met1 over the whole side. A p-tap ring carries psdm, and an n-tap
-ring carries nsdm and, unless it sits in a well of its own device, an n-well
-that encloses the tap by 0.18 um.
+ring carries nsdm and an n-well that encloses the tap by 0.18 um. The
+contacted tap ring itself is drawn by ``mound/devices/tap.py``, below both the
+guard ring and the pnp unit, whose base ring is the same drawing in the unit's
+own well.
 
 Bipolar array
 -------------
@@ -95,4 +97,7 @@ outside the window.
 
 The layout checks of ``mound/checks`` read the same GDS: the centroids of E1
 and E2 lie 0 nm from the array centre on both arrays, every ring side holds at
-least 10 contacts, and every pin lies 0 nm from the grid.
+least 10 contacts, and every pin lies 0 nm from the grid. The ring check finds
+each ring from the device diffusion it encloses. Every device must sit inside
+a closed ring, and any piece of tap that encloses no device is reported as an
+open ring, so a ring broken into pieces fails however it was broken.

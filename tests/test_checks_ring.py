@@ -1,8 +1,10 @@
+import klayout.db as db
 import pytest
 
 from mound import tech as kits
 from mound.checks import ring
 from tests.cases import layouts
+from tests.cases.layouts import SIDES
 
 TECH = kits.get("sky130")
 
@@ -76,8 +78,60 @@ def test_file_without_rings_fails(tmp_path):
     assert "no guard ring" in result.messages[0]
 
 
-@pytest.mark.xfail(strict=True, reason="a ring without two opposite sides leaves two plain tap rectangles, "
-                                       "which the check skips as taps")
 def test_ring_without_opposite_sides_fails(tmp_path):
     result = rings(tmp_path, {}, {"without": {("left", "tap"), ("right", "tap")}})
     assert not result.passed
+    assert any(message.startswith("ring open at (10, ") for message in result.messages)
+
+
+@pytest.mark.parametrize("removed, pieces", [
+    ({"bottom", "top"}, 2), ({"left", "bottom"}, 1), ({"left", "bottom", "right"}, 1), (set(SIDES), 0),
+])
+def test_ring_in_pieces_fails(tmp_path, removed, pieces):
+    result = rings(tmp_path, {"without": {(side, "tap") for side in removed}})
+    assert not result.passed
+    assert result.messages[0] == "no guard ring, no piece of tap closes around a device"
+    assert result.messages[-1].startswith("ring open around the device at (5, 5)")
+    assert sum("encloses no device" in message for message in result.messages) == pieces
+    assert len(result.messages) == 2 + pieces
+
+
+@pytest.mark.parametrize("corner", ["bottom left", "bottom right", "top left", "top right"])
+def test_ring_without_a_corner_fails(tmp_path, corner):
+    result = rings(tmp_path, {"corners": {corner}})
+    assert not result.passed
+    assert result.messages[0].startswith("ring open at (2, 2)")
+
+
+def test_empty_ring_fails(tmp_path):
+    result = rings(tmp_path, {"device": False})
+    assert not result.passed
+    assert "encloses no device" in " ".join(result.messages)
+
+
+def test_device_outside_every_ring_fails(tmp_path):
+    result = ring.check(layouts.bare_device(tmp_path / "bare.gds", TECH), TECH)
+    assert not result.passed
+    assert result.messages == ["ring open around the device at (12, 5) um, no closed tap ring encloses it"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return layouts.real(tmp_path_factory.mktemp("build"))
+
+
+def test_built_array_without_licons_on_one_side_fails(built, tmp_path):
+    """The outer n-tap ring of the built array keeps its tap whole but loses the licons of its left side."""
+    source = built / "bipolar_array.gds"
+    layout = db.Layout()
+    layout.read(str(source))
+    tap = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*TECH.layer("tap")))).merged()
+    outermost = max(tap.each(), key=lambda polygon: polygon.bbox().area())
+    outer, hole = outermost.bbox(), db.Region(outermost).holes().bbox()
+    band = [value * layout.dbu for value in (outer.left, hole.bottom, hole.left, hole.top)]
+    assert ring.check(source, TECH).passed
+
+    result = ring.check(layouts.without_licons(source, tmp_path / "altered.gds", TECH, band), TECH)
+    assert not result.passed
+    assert len(result.messages) == 1
+    assert result.messages[0].startswith("ring side left") and "no licon" in result.messages[0]

@@ -1,6 +1,6 @@
 import dataclasses
 
-from mound.primitives import guard_ring
+from mound.devices import tap
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,7 +25,7 @@ def geometry(tech):
     grow = tech.rule("implant_enclose_difftap")
     # the emitter's and the base ring's implants stay apart by a little more than difftap.3 asks
     base_inner = snap(emitter + max(tech.rule("difftap_space"), 2 * grow) + 0.03)
-    base_width = guard_ring.min_width(tech, "n")
+    base_width = tap.min_width(tech, "n")
     base_width = snap(max(base_width, tech.rule("licon_size") + 2 * tech.rule("tap_enclose_licon")))
     base_outer = base_inner + base_width
     nwell = base_outer + tech.rule("nwell_enclose_ntap")
@@ -59,7 +59,7 @@ def draw(canvas, x, y, emitter_to_base=False):
     canvas.centred("met1", x, y, 2 * m, 2 * m)
 
     inner = (x - shape.base_inner, y - shape.base_inner, x + shape.base_inner, y + shape.base_inner)
-    guard_ring.draw(canvas, "n", inner, shape.base_width, well=False)
+    tap.ring(canvas, "n", inner, shape.base_width)
     canvas.centred("nwell", x, y, 2 * shape.nwell, 2 * shape.nwell)
 
     if emitter_to_base:

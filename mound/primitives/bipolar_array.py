@@ -3,7 +3,7 @@ import math
 
 import klayout.db as db
 
-from mound.devices import sky130_pnp
+from mound.devices import sky130_pnp, tap
 from mound.layout import Canvas
 from mound.netlist import render
 from mound.primitives import guard_ring
@@ -43,7 +43,7 @@ def roles(tiles):
 def unit_pitch(tech):
     """Unit pitch: two collector rings and the tap space between them, raised to whole routing tracks."""
     shape = sky130_pnp.geometry(tech)
-    least = 2 * (shape.collector_inner + guard_ring.min_width(tech, "p")) + tech.rule("difftap_space")
+    least = 2 * (shape.collector_inner + tap.min_width(tech, "p")) + tech.rule("difftap_space")
     track = tech.routing.pitch_x
     return round(math.ceil(least / track - 1e-9) * track, 6)
 

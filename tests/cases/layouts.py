@@ -94,10 +94,12 @@ def two_tops(path, tech):
     return drawing.write(path)
 
 
-def ring(drawing, x, y, cuts=None, without=()):
-    """A closed p-tap ring with its lower left corner at (x, y), drawn side by side as the generator does.
+def ring(drawing, x, y, cuts=None, without=(), corners=(), device=True):
+    """A closed p-tap ring with its lower left corner at (x, y), drawn side by side as the generator does, and a
+    device diffusion in its middle.
 
-    cuts maps a side to how many licons and mcons it keeps, and without holds (side, layer) pairs left out."""
+    cuts maps a side to how many licons and mcons it keeps, without holds (side, layer) pairs left out, and
+    corners names the corner squares ("bottom left", "top right", ...) left out of every layer."""
     cuts = cuts or {}
     outer = (x, y, x + RING, y + RING)
     bands = {
@@ -106,16 +108,34 @@ def ring(drawing, x, y, cuts=None, without=()):
         "top": (x, y + RING - RING_WIDTH, x + RING, y + RING),
         "left": (x, y + RING_WIDTH, x + RING_WIDTH, y + RING - RING_WIDTH),
     }
+    squares = {
+        "bottom left": (x, y), "bottom right": (x + RING - RING_WIDTH, y),
+        "top left": (x, y + RING - RING_WIDTH), "top right": (x + RING - RING_WIDTH, y + RING - RING_WIDTH),
+    }
+    removed = db.Region()
+    for name in corners:
+        left, bottom = squares[name]
+        removed.insert(db.Box(left, bottom, left + RING_WIDTH, bottom + RING_WIDTH))
     for side, band in bands.items():
         for layer in ("tap", "li1", "met1"):
             if (side, layer) not in without:
-                drawing.box(layer, *band)
+                for box in (db.Region(db.Box(*band)) - removed).each():
+                    drawing.box(layer, *_corners(box.bbox()))
         for layer, step in (("licon", 340), ("mcon", 360)):
             if (side, layer) in without:
                 continue
             for centre in _row(band, step, side in ("bottom", "top"))[:cuts.get(side)]:
-                drawing.square(layer, *centre, 85)
+                if removed.interacting(db.Region(db.Box(centre[0] - 85, centre[1] - 85, centre[0] + 85, centre[1] + 85))).is_empty():
+                    drawing.square(layer, *centre, 85)
+    if device:
+        middle = (x + RING // 2, y + RING // 2)
+        drawing.square("diff", *middle, 500)
+        drawing.square("psdm", *middle, 625)
     return outer
+
+
+def _corners(box):
+    return box.left, box.bottom, box.right, box.top
 
 
 def _row(band, step, along_x):
@@ -138,6 +158,29 @@ def plain_tap(path, tech):
     drawing.box("tap", 0, 0, 2000, 600)
     drawing.square("licon", 300, 300, 85)
     return drawing.write(path)
+
+
+def bare_device(path, tech):
+    """A device diffusion beside a closed ring that holds another device."""
+    drawing = Drawing(tech)
+    ring(drawing, 2000, 2000)
+    drawing.square("diff", 12000, 5000, 500)
+    return drawing.write(path)
+
+
+def without_licons(source, path, tech, band):
+    """A copy of a built layout with the licons inside the band (x0, y0, x1, y1 in um) removed."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    top.flatten(True)
+    licon = layout.layer(*tech.layer("licon"))
+    box = db.Box(*(round(value / layout.dbu) for value in band))
+    for shape in list(top.shapes(licon).each_touching(box)):
+        if box.contains(shape.bbox().center()):
+            shape.delete()
+    layout.write(str(path))
+    return path
 
 
 def pins(path, tech, placed=(), loose=(), bare=()):

@@ -6,12 +6,12 @@ The block itself is not built yet. What exists today is the SKY130 technology ta
 
 ## Set-up and use
 
-On a fresh machine with the tools below on PATH and `../shared` beside the clone:
+A fresh machine needs only this clone and the tools below on PATH:
 
     make          # builds every layout and netlist of every kit into build/
     make check    # runs the tests, the layout checks and signoff run on every configuration, then prints signoff/pending
 
-`make` makes a Python venv in build/venv with the packages named in pyproject.toml. `.ci/run` does the same from an empty HOME and prints the wall time of each step. The emitted netlists are also committed in `views/`, and sign-off fails when they differ from the ones just built, so after a change to a generator run `make views` and commit the result.
+`make` makes a Python venv in build/venv with the packages named in pyproject.toml. Builds, tests and checks read nothing outside the clone. `signoff run` also compares the locked limits with the ones in `../shared/lock` where that folder exists beside the clone, and leaves the comparison out where it does not. `.ci/run` does the same from an empty HOME and prints the wall time of each step. The emitted netlists are also committed in `views/`, and sign-off fails when they differ from the ones just built, so after a change to a generator run `make views` and commit the result.
 
 The primitives and their measured figures are described in `doc/primitives.rst`, and the findings of the design reviews with their status in `doc/design_review.rst`.
 
