@@ -5,7 +5,7 @@ KITS := sky130
 CONFIGS := prims_sky130 prims_sg13g2 bor33_sky130 bor33_sg13g2
 GDS := build/sky130/gds
 
-.PHONY: all gds views layout-checks test signoff pending check clean
+.PHONY: all gds views sizing layout-checks test signoff pending check clean
 
 all: gds
 
@@ -22,6 +22,10 @@ gds: $(VENV)/installed
 # after a change to a generator, refresh the committed netlists and commit them
 views: gds
 	@for kit in $(KITS); do mkdir -p views/$$kit && cp build/$$kit/netlist/*.spice views/$$kit/; done
+
+# sweeps each kit's bipolar in ngspice and writes the per-kit sizing data and doc/sizing.rst
+sizing: $(VENV)/installed
+	$(PY) -m mound.sizing --data mound/sizing/data --doc doc/sizing.rst
 
 layout-checks: gds
 	$(PY) -m mound.checks centroid $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds

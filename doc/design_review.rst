@@ -23,13 +23,13 @@ No.    Finding                                                      Severity  St
 =====  ===========================================================  ========  ======================================================
 1      R2 and mirror mismatch reached the trip with a large gain    serious   open, ``bor33_*:spec:trip_sigma``
 2      One SG13G2 tile cannot meet the trip σ row                   serious   open, ``prims_sg13g2:spec:bipolar_ratio`` and ``bor33_sg13g2:spec:trip_sigma``. The array generator takes N tiles, but the SG13G2 array and its Monte Carlo are not built.
-3      The current budget left out the resistor tempco              serious   open, ``bor33_*:spec:iq`` and ``mound:study:vbe_sweep`` (budget lines of the sizing report)
+3      The current budget left out the resistor tempco              serious   budget lines with their factors in the sizing report; open, ``bor33_*:spec:iq``
 4      The start-up held the core in its zero state                 serious   open with the unbuilt block (startup bench)
 5      The locked power-down ramp row could not be met              serious   open, ``bor33_*:spec:ramp_release`` and ``bor33_*:spec:ramp_low``
-6      The hysteresis relation was 1.8 times optimistic             moderate  open, ``mound:study:vbe_sweep`` (R_hys) and ``bor33_*:spec:hysteresis``
+6      The hysteresis relation was 1.8 times optimistic             moderate  R_hys sized by the exact relation, unit test in ``tests/test_sizing.py``; open, ``bor33_*:spec:hysteresis``
 7      The ratio fault could void the trip run                      moderate  open, ``mound:fault:ratio_cut``
 8      The switch kick could make the comparator chatter            moderate  open with the unbuilt block (edge count of the trip bench)
-9      A VBE sweep at fixed current misses the real core current    moderate  open, ``mound:study:vbe_sweep``
+9      A VBE sweep at fixed current misses the real core current    moderate  swept at the core current; the comparison with the core bench is open with the block
 S1     A low or missing VREF reads as a good supply                 serious   not built, open, ``bor33_*:spec:hold_low``
 S2     The release delay has no value, measurement or limit         moderate  not built, open, ``bor33_*:spec:release_delay``
 =====  ===========================================================  ========  ======================================================
@@ -68,7 +68,8 @@ tile (one Q1 and eight Q2) and all other devices ideal, a Monte Carlo at tt
 would give 24.8 mV of VREF σ and 63 mV of trip σ. The finding is serious.
 
 SG13G2 therefore uses N tiles of 3x3, each with Q1 in its centre, with N at
-least 16 and set by the mismatch budget (20 to 25 expected). The SKY130 pnp has
+least 16 and set by the mismatch budget (20 to 25 expected). The sizing sets
+N = 24 (6 x 4 tiles), for a trip σ budget of 17.6 mV. The SKY130 pnp has
 an IS spread of 0.22 %, and one tile is enough there. The array generator
 already takes N tiles as rows and columns. The one-tile SKY130 array meets its
 bipolar_ratio row after extraction at each corner and temperature, but that
@@ -95,9 +96,14 @@ leakage at 125 °C. The table is in MOUND architecture, section Current budget.
 
 The iq row at ff_hot and 125 °C must pass on both kits, and the sizing
 report's line-by-line figure must agree with the simulated one within 10 % at
-that point. The iq row is open under ``bor33_*:spec:iq``,
-and the budget lines under ``mound:study:vbe_sweep`` because the core is not
-sized yet.
+that point. The sizing report (``doc/sizing.rst``) now gives every line with
+its factor taken from the swept branch current and divider resistor. The
+sweeps also showed that ngspice gives the SKY130 res_xhigh_po no temperature
+coefficient, because the value of its body depends on its own voltage and
+ngspice drops the model card's tc1 and tc2 for such a resistor. The simulated
+factors are therefore 1.56 and 1.18 on SKY130, and the report lists the
+card's 1.95 and 1.47 beside them. The iq row is open under
+``bor33_*:spec:iq``.
 
 4. Start-up polarity
 ~~~~~~~~~~~~~~~~~~~~
@@ -162,9 +168,10 @@ on-resistance of the switch is held to 5 % of R_hys at ss and -40 °C.
 
 The hysteresis row must pass at each corner and temperature. A unit test must
 match the relation against a direct solution of the divider, and the sizing
-report must agree with simulation within 2 mV at tt. The sizing of R_hys is
-open under ``mound:study:vbe_sweep`` and the hysteresis row under
-``bor33_*:spec:hysteresis``.
+report must agree with simulation within 2 mV at tt. R_hys is now sized by the
+exact relation, and ``tests/test_sizing.py`` matches the relation against the
+divider solved directly. The comparison with simulation and the hysteresis
+row are open under ``bor33_*:spec:hysteresis``.
 
 7. Ratio fault and the trip run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -201,9 +208,10 @@ SG13G2. A VBE sweep at fixed current misses about 0.15 mV/K of VBE slope on
 SG13G2, which is about 60 mV of trip span and 130 ppm/°C of drift. The finding
 is moderate.
 
-The sizing now sweeps VBE(T) at the core current as it varies. The VREF(T)
+The sizing now sweeps VBE(T) at the core current as it varies, solving
+I = ΔVBE(I)/R1(T) at each temperature (``doc/sizing.rst``). The VREF(T)
 predicted by the sizing report must agree with the core bench at -40, 27 and
-125 °C within 5 mV. This is open under ``mound:study:vbe_sweep``.
+125 °C within 5 mV, which is open with the unbuilt block.
 
 Noted, not counted
 ------------------

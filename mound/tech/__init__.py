@@ -7,7 +7,7 @@ class UnknownKit(ValueError):
     pass
 
 
-KITS = {"sky130": "sky130"}
+KITS = {"sky130": "sky130", "sg13g2": "sg13g2"}
 
 
 @dataclasses.dataclass(frozen=True)
