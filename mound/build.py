@@ -2,6 +2,7 @@ import argparse
 from pathlib import Path
 
 from mound import tech as kits
+from mound.blocks import bor33, render
 from mound.primitives import bipolar_array, testcells
 
 CELLS = {
@@ -9,6 +10,7 @@ CELLS = {
         "bipolar_array": lambda tech: bipolar_array.build(tech)[:2],
         "bipolar_array_4x4": lambda tech: bipolar_array.build(tech, (4, 4), "bipolar_array_4x4")[:2],
         "guard_ring": lambda tech: testcells.guard_ring_cell(tech),
+        "bor33": lambda tech: (None, render(tech, bor33.describe(tech.name))),
     },
 }
 
@@ -24,9 +26,10 @@ def main(argv=None):
         (out / args.kit / folder).mkdir(parents=True, exist_ok=True)
     for name, maker in CELLS.get(args.kit, {}).items():
         canvas, netlist = maker(tech)
-        canvas.write(out / args.kit / "gds" / f"{name}.gds")
+        if canvas is not None:
+            canvas.write(out / args.kit / "gds" / f"{name}.gds")
         (out / args.kit / "netlist" / f"{name}.spice").write_text(netlist)
-        print(f"{args.kit}: {name}")
+        print(f"{args.kit}: {name}" + ("" if canvas is not None else " (netlist only, no layout yet)"))
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import jinja2
@@ -10,3 +11,25 @@ _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), und
 
 def render(template, **values):
     return _environment.get_template(template).render(**values)
+
+
+def _size(tech, value):
+    return f"{value:.6g}{tech.size_suffix}"
+
+
+def mos(tech, role, name, drain, gate, source, bulk, width, length):
+    """Card lines of one transistor, as a series stack of equal devices where its channel is longer than the
+    longest the kit's models bin. Inner nets of a stack are NAME_s1, NAME_s2 and so on."""
+    model = tech.role(role).model
+    stack = 1
+    if tech.longest_channel and length > tech.longest_channel + 1e-9:
+        stack = math.ceil(length / tech.longest_channel - 1e-9)
+    nodes = [drain] + [f"{name}_s{index}" for index in range(1, stack)] + [source]
+    names = [name] if stack == 1 else [f"{name}_{index}" for index in range(1, stack + 1)]
+    return [f"x{names[index]} {nodes[index]} {gate} {nodes[index + 1]} {bulk} {model} "
+            f"w={_size(tech, width)} l={_size(tech, length / stack)}" for index in range(stack)]
+
+
+def resistor(tech, name, first, second, body, width, length):
+    return [f"x{name} {first} {second} {body} {tech.role('resistor').model} "
+            f"w={_size(tech, width)} l={_size(tech, length)}"]

@@ -25,8 +25,14 @@ class Unit:
         return {"q1": "E1", "q2": "E2", "dummy": "B"}[self.role]
 
 
-def roles(tiles):
-    """Role of every unit on the grid: a dummy ring around tiles of 3x3, each with Q1 in its centre."""
+def roles(tiles, ratio=8):
+    """Role of every unit on the grid: a dummy ring around tiles of 3x3, each with Q1 in its centre.
+
+    Each tile keeps `ratio` of the eight units around its Q1 as Q2, counted clockwise from its lower left
+    corner, and the rest are dummies."""
+    if not 1 <= ratio <= 8:
+        raise ValueError(f"a tile holds 1 to 8 Q2 units, not {ratio}")
+    around = [(0, 0), (0, 1), (0, 2), (1, 2), (2, 2), (2, 1), (2, 0), (1, 0)]
     columns, rows = 3 * tiles[0] + 2, 3 * tiles[1] + 2
     grid = {}
     for row in range(rows):
@@ -35,8 +41,10 @@ def roles(tiles):
                 grid[column, row] = "dummy"
             elif (column - 1) % 3 == 1 and (row - 1) % 3 == 1:
                 grid[column, row] = "q1"
-            else:
+            elif around.index(((column - 1) % 3, (row - 1) % 3)) < ratio:
                 grid[column, row] = "q2"
+            else:
+                grid[column, row] = "dummy"
     return grid, columns, rows
 
 
@@ -48,8 +56,8 @@ def unit_pitch(tech):
     return round(math.ceil(least / track - 1e-9) * track, 6)
 
 
-def place(tech, tiles, centre):
-    grid, columns, rows = roles(tiles)
+def place(tech, tiles, centre, ratio=8):
+    grid, columns, rows = roles(tiles, ratio)
     pitch = unit_pitch(tech)
     units = []
     for (column, row), role in sorted(grid.items(), key=lambda item: (item[0][1], item[0][0])):
@@ -59,13 +67,21 @@ def place(tech, tiles, centre):
     return units, columns, rows, pitch
 
 
-def build(tech, tiles=(1, 1), name="bipolar_array"):
+def netlist(tech, tiles=(1, 1), ratio=8, name="bipolar_array"):
+    """The array's netlist alone, in the order that the layout places its units."""
+    grid, _columns, _rows = roles(tiles, ratio)
+    units = [Unit(role, column, row, 0.0, 0.0) for (column, row), role in sorted(grid.items(), key=lambda item: (item[0][1], item[0][0]))]
+    return render("bipolar_array.spice.j2", name=name, tiles=tiles[0] * tiles[1], ports=PORTS,
+                  model=tech.device("pnp_05v5").model, units=_instances(units))
+
+
+def build(tech, tiles=(1, 1), name="bipolar_array", ratio=8):
     shape = sky130_pnp.geometry(tech)
     track = tech.routing.pitch_x
     ring_width = 0.6
     pitch = unit_pitch(tech)
     collector_width = tech.snap((pitch - tech.rule("difftap_space")) / 2 - shape.collector_inner)
-    _, columns, rows = roles(tiles)
+    _, columns, rows = roles(tiles, ratio)
 
     # the array's half size out to the n-tap ring, so that its centre can sit on a routing grid point
     half_x = (columns - 1) / 2 * pitch + shape.collector_inner + collector_width
@@ -76,7 +92,7 @@ def build(tech, tiles=(1, 1), name="bipolar_array"):
     centre = (round(centre[0], 6), round(centre[1], 6))
 
     canvas = Canvas.new(tech, name)
-    units, columns, rows, pitch = place(tech, tiles, centre)
+    units, columns, rows, pitch = place(tech, tiles, centre, ratio)
 
     # units and their collector rings
     for unit in units:
@@ -114,9 +130,8 @@ def build(tech, tiles=(1, 1), name="bipolar_array"):
     straps = _straps(canvas, units, shape)
     pins = _bars_and_pins(canvas, straps, n_ring, p_ring, track)
 
-    netlist = render("bipolar_array.spice.j2", name=name, tiles=tiles[0] * tiles[1], ports=PORTS,
-                     model=tech.device("pnp_05v5").model, units=_instances(units))
-    return canvas, netlist, units, pins
+    text = netlist(tech, tiles, ratio, name)
+    return canvas, text, units, pins
 
 
 def _instances(units):

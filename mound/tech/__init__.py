@@ -46,6 +46,9 @@ class Tech:
     connectivity: tuple = ()
     labels: dict = dataclasses.field(default_factory=dict)
     pins: dict = dataclasses.field(default_factory=dict)
+    roles: dict = dataclasses.field(default_factory=dict)
+    size_suffix: str = ""
+    longest_channel: float | None = None
 
     def layer(self, name):
         return _lookup(self.layers, name, self.name, "layer")
@@ -55,6 +58,10 @@ class Tech:
 
     def device(self, name):
         return _lookup(self.devices, name, self.name, "device")
+
+    def role(self, role):
+        """The device that plays a role of the block (nmos, pmos, resistor, bipolar) on this kit."""
+        return self.device(_lookup(self.roles, role, self.name, "device role"))
 
     def snap(self, value):
         """value in um on the manufacturing grid, rounding half away from zero."""

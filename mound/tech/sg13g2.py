@@ -203,4 +203,6 @@ TECH = Tech(
     connectivity=CONNECTIVITY,
     labels=LABELS,
     pins=PINS,
+    roles={"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "resistor": "rhigh", "bipolar": "npn13G2"},
+    size_suffix="u",
 )

@@ -102,4 +102,7 @@ TECH = Tech(
     connectivity=CONNECTIVITY,
     labels=LABELS,
     pins=PINS,
+    roles={"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5", "resistor": "res_xhigh_po", "bipolar": "pnp_05v5"},
+    # the thick-oxide models are binned up to L = 20 um, so longer channels are stacks
+    longest_channel=20.0,
 )

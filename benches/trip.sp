@@ -1,0 +1,60 @@
+trip
+.option method=gear rshunt=1e12 vntol=1e-7 reltol=5e-4
+xdut vdd 0 rst bor33
+vdd vdd 0 pwl(0 0 10u 3.3 500u 3.3 520u 2.93 5.72m 2.67 6.72m 1.2 7.72m 2.7 14.72m 3.05)
+.control
+tran 0.2u 14.72m 0 5u
+let half = v(vdd)/2
+let rlow = v(rst) - half
+let dgood = v(xdut.decision) - half
+* a block that is not released when the falling ramp starts reads 3.3 V
+let t_fall = -1
+let t_dfall = -1
+let t_drise = -1
+let fall_v = 3.3
+let decision_fall_v = 0
+let rise_v = 0
+let hysteresis_v = 0
+meas tran m_start find rlow at=500u
+if m_start gt 0
+  meas tran t_fall when rlow=0 fall=1 from=500u to=6.72m
+  if t_fall gt 0
+    meas tran m_fall find v(vdd) at=t_fall
+    let fall_v = m_fall
+  end
+end
+meas tran t_dfall when dgood=0 fall=1 from=500u to=6.72m
+meas tran t_drise when dgood=0 rise=1 from=6.72m
+if t_dfall gt 0
+  meas tran m_dfall find v(vdd) at=t_dfall
+  let decision_fall_v = m_dfall
+end
+if t_drise gt 0
+  meas tran m_drise find v(vdd) at=t_drise
+  let rise_v = m_drise
+end
+if t_dfall gt 0 and t_drise gt 0
+  let hysteresis_v = rise_v - decision_fall_v
+end
+* decision edges on each slow crossing
+let on = dgood gt 0
+let n = length(on)
+let edge = abs(on[1,n-1] - on[0,n-2])
+let tt = time[1,n-1]
+let fw = edge * (tt gt 500u) * (tt lt 6.72m)
+let rw = edge * (tt gt 6.72m)
+let fall_edges = mean(fw) * length(fw)
+let rise_edges = mean(rw) * length(rw)
+echo "fall_v = $&fall_v"
+echo "rise_v = $&rise_v"
+echo "hysteresis_v = $&hysteresis_v"
+echo "decision_fall_v = $&decision_fall_v"
+echo "fall_edges = $&fall_edges"
+echo "rise_edges = $&rise_edges"
+* the kit's poly resistor turns negative far beyond its rated voltage, so a solver that lands there has left the circuit
+meas tran m_ymax max v(xdut.y)
+if m_ymax gt 3.6
+  echo "Error: the solution left the physical range (Y reached $&m_ymax V)"
+end
+.endc
+.end
