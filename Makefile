@@ -5,7 +5,7 @@ KITS := sky130
 CONFIGS := prims_sky130 prims_sg13g2 bor33_sky130 bor33_sg13g2
 GDS := build/sky130/gds
 
-.PHONY: all gds views sizing layout-checks test signoff pending check clean
+.PHONY: all gds views sizing bor33-doc kick layout-checks test signoff pending check clean
 
 all: gds
 
@@ -26,6 +26,16 @@ views: gds
 # sweeps each kit's bipolar in ngspice and writes the per-kit sizing data and doc/sizing.rst
 sizing: $(VENV)/installed
 	$(PY) -m mound.sizing --data mound/sizing/data --doc doc/sizing.rst
+
+# device table and operating point of bor33 for doc/bor33.rst
+bor33-doc: $(VENV)/installed
+	$(PY) -m mound.blocks.report sky130 --out doc/bor33_sky130.rst
+
+# charge kick of the hysteresis switch at TAP at three corners; a run of its own, outside make check
+kick: $(VENV)/installed
+	$(PY) -m mound.blocks.kick sky130 --corner tt --temperature 27
+	$(PY) -m mound.blocks.kick sky130 --corner ss --temperature -40
+	$(PY) -m mound.blocks.kick sky130 --corner ff --temperature 125
 
 layout-checks: gds
 	$(PY) -m mound.checks centroid $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds

@@ -6,14 +6,15 @@ the second review of the same plan. Each finding gives its failing case, its
 severity, the fix and the test or run that must show the fix, and names the
 pending rows that stand for that test until it exists.
 
-Both reviews were worked by hand from the plan (MOUND architecture) and the
-kits' model files. Their figures are hand estimates and nothing in them has
-been simulated, so each finding stays open until its test has run. Pending
-keys are those of the project's list of open items. A key such as
-``bor33_*:spec:iq`` stands for the same row on both kits
-(``bor33_sky130:spec:iq`` and ``bor33_sg13g2:spec:iq``). A bench that has no
-row of its own yet (the startup bench, the edge count of the trip bench) is
-part of the unbuilt block and is open with the rows of that block.
+The reviews were worked by hand from the plan (MOUND architecture) and the
+kits' model files. Their figures are hand estimates, and each finding stays
+open until its test has run. Pending keys are those of the project's list of
+open items. A key such as ``bor33_*:spec:iq`` stands for the same row on both
+kits (``bor33_sky130:spec:iq`` and ``bor33_sg13g2:spec:iq``). Where a status
+says that a row is met on the SKY130 schematic, the figures are those of
+``signoff run signoff/bor33_sky130.toml`` on 2026-12-25, listed in
+``doc/bor33.rst``. Such a row stays on the pending list until the block's
+layout exists, because every row must also hold on the extracted netlist.
 
 Summary
 -------
@@ -21,17 +22,21 @@ Summary
 =====  ===========================================================  ========  ======================================================
 No.    Finding                                                      Severity  Status
 =====  ===========================================================  ========  ======================================================
-1      R2 and mirror mismatch reached the trip with a large gain    serious   open, ``bor33_*:spec:trip_sigma``
+1      R2 and mirror mismatch reached the trip with a large gain    serious   SKY130 schematic: trip σ 14.5 mV over 40 samples, R2 step test in ``tests/test_bor33.py``; open on SG13G2, ``bor33_sg13g2:spec:trip_sigma``
 2      One SG13G2 tile cannot meet the trip σ row                   serious   open, ``prims_sg13g2:spec:bipolar_ratio`` and ``bor33_sg13g2:spec:trip_sigma``. The array generator takes N tiles, but the SG13G2 array and its Monte Carlo are not built.
 3      The current budget left out the resistor tempco              serious   budget lines with their factors in the sizing report; open, ``bor33_*:spec:iq``
-4      The start-up held the core in its zero state                 serious   open with the unbuilt block (startup bench)
+4      The start-up held the core in its zero state                 serious   SKY130 schematic: rows startup_vref and startup_settle met, fault no_startup caught; open on SG13G2
 5      The locked power-down ramp row could not be met              serious   open, ``bor33_*:spec:ramp_release`` and ``bor33_*:spec:ramp_low``
 6      The hysteresis relation was 1.8 times optimistic             moderate  R_hys sized by the exact relation, unit test in ``tests/test_sizing.py``; open, ``bor33_*:spec:hysteresis``
-7      The ratio fault could void the trip run                      moderate  open, ``mound:fault:ratio_cut``
-8      The switch kick could make the comparator chatter            moderate  open with the unbuilt block (edge count of the trip bench)
-9      A VBE sweep at fixed current misses the real core current    moderate  swept at the core current; the comparison with the core bench is open with the block
+7      The ratio fault could void the trip run                      moderate  SKY130: fault ratio_cut caught by trip_fall at 3.3 V; open on SG13G2, ``mound:fault:ratio_cut``
+8      The switch kick could make the comparator chatter            moderate  SKY130 schematic: rows fall_edges and rise_edges met (one edge each way); open on SG13G2
+9      A VBE sweep at fixed current misses the real core current    moderate  swept at the core current; SKY130 VREF at -40 and 125 °C within 5 mV of the sizing in ``tests/test_bor33.py``; open on SG13G2
 S1     A low or missing VREF reads as a good supply                 serious   not built, open, ``bor33_*:spec:hold_low``
 S2     The release delay has no value, measurement or limit         moderate  not built, open, ``bor33_*:spec:release_delay``
+2.1    hold_low measured the response, not the hold, after a fall  serious   open, ``bor33_*:spec:hold_low`` (the hold bench is not built)
+2.2    With the hold path, the ratio fault left no trip figure      serious   SKY130: ratio_cut fails trip_fall at 3.3 V; open on SG13G2
+2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 1.0 mV against a 32 mV step (``make kick``), one edge each way
+2.4    CI time did not fit at a minute per bench run                moderate  SKY130 bench runs of 1 to 10 s on one core; ramp, hold and release benches not yet timed
 =====  ===========================================================  ========  ======================================================
 
 Findings of the design review
@@ -57,7 +62,10 @@ architecture, section Mismatch budget.
 The trip_sigma row on both kits must show the fix. In addition, a DC run at one
 point with the Y-side R2 raised by 1 % must move VREF by the hand value within
 30 %. That value is about +9 mV on SKY130, where the first form gave about
-80 mV. Both runs are open under ``bor33_*:spec:trip_sigma``.
+80 mV. On the SKY130 schematic the 40-sample trip σ is 14.5 mV, and the DC run
+moves VREF by 9.0 mV against a hand value of 8.9 mV
+(``tests/test_bor33.py``). SG13G2 is open under
+``bor33_sg13g2:spec:trip_sigma``.
 
 2. SG13G2 bipolar mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -120,8 +128,11 @@ The threshold lies above the current at which A1 can hold the loop and below
 
 The startup bench must settle VREF from the zero state at three corners and
 three temperatures. A copy of the design without the start-up circuit must stay
-at VREF = 0, which shows that the bench can see the dead state. Both are open
-with the unbuilt block.
+at VREF = 0, which shows that the bench can see the dead state. On SKY130 the
+project's rows startup_vref (1.18 to 1.28 V) and startup_settle (at most
+100 µs) hold the bench, and the fault no_startup, which leaves out the two
+devices through which the start-up acts, leaves VREF at 6 to 12 mV and fails
+startup_vref. SG13G2 is open with its block.
 
 5. Power-down ramp row
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -184,8 +195,9 @@ a catch, so the finding is moderate.
 
 The trip bench now ramps VDD down to 1.2 V, and the locked trip_fall row states
 that a trip outside the window is still measured. The ratio_cut fault must fail
-trip_fall on both kits with a printed figure. The fault is not planted on
-either kit and is open under ``mound:fault:ratio_cut``.
+trip_fall on both kits with a printed figure. On SKY130 the fault fails
+trip_fall at 3.3 V, because the hold path keeps the dead core's block in reset
+(finding 2.2). SG13G2 is open under ``mound:fault:ratio_cut``.
 
 8. Switch kick and chatter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -197,8 +209,10 @@ times at the trip. The finding is moderate.
 
 The switch is now driven from the latched decision, after the comparator. On
 the slow ramps the trip bench must count one RESET_N edge each way and no more,
-and the count is printed beside the trip. This is open with the unbuilt
-block, beside ``bor33_*:spec:trip_fall``.
+and the count is printed beside the trip. The trip bench counts the edges of
+DECISION, and the project's rows fall_edges and rise_edges hold each count to
+one. Both are met on the SKY130 schematic at every corner and temperature
+(finding 2.3 gives the kick itself). SG13G2 is open with its block.
 
 9. VBE sweep current
 ~~~~~~~~~~~~~~~~~~~~
@@ -211,7 +225,9 @@ is moderate.
 The sizing now sweeps VBE(T) at the core current as it varies, solving
 I = ΔVBE(I)/R1(T) at each temperature (``doc/sizing.rst``). The VREF(T)
 predicted by the sizing report must agree with the core bench at -40, 27 and
-125 °C within 5 mV, which is open with the unbuilt block.
+125 °C within 5 mV. On SKY130 at tt the DC operating point of the block gives
+VREF within 1 % of the report at 27 °C and within 5 mV at -40 and 125 °C
+(``tests/test_bor33.py``). SG13G2 is open with its block.
 
 Noted, not counted
 ------------------
@@ -282,3 +298,84 @@ The window of ten to one leaves room for the 3.4 times current spread and the
 spread of the capacitor and the threshold. The bench is built with the release
 stage, and until then the row is open under ``bor33_*:spec:release_delay``,
 and the views under ``mound:view:verilog`` and ``mound:view:datasheet``.
+
+Second round: the changed plan
+------------------------------
+
+The plan changed after the foundation landed. The block is now designed and
+benched at transistor level on both kits before the remaining primitives, and
+the release stage gained a hold path and a release delay of 30 to 300 µs. A
+second round read the changed plan, the locked rows, the project's rows
+hold_low and release_delay and the issues, and looked for faults at limits and
+mode changes. It was worked by reading only.
+
+2.1. hold_low after a fall
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On SKY130, take a corner with the falling trip at 2.69 V. VDD falls from 3.3 V
+to 2.6 V in 10 µs and stays there. VDD crosses the trip at 8.7 µs and the hold
+window opened at 10 µs, when a block that meets the delay row with a 3 µs
+response still has RESET_N near 2.6 V. The row then read about 2.6 V against
+0.4 V, the fault that finding 5 removed from ramp_low. The finding is serious.
+
+On a fall the window now opens when RESET_N first falls below 0.1 V, and a fall
+that has not come within 20 µs of reaching the level is a failed measurement.
+The levels, the 0.4 V limit and the 1 ms hold are unchanged. The hold bench
+must pass at every corner and temperature, and two stand-ins of the project's
+own must be run outside CI: a detector that responds in 3 µs must pass, and one
+that releases 30 µs into a 2.0 V hold must fail. The bench and the stand-ins
+are not built and are open under ``bor33_*:spec:hold_low``.
+
+2.2. Ratio fault under the hold path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With one Q2 unit the core has no PTAT solution and runs below its working
+range, so the hold path keeps the release capacitor discharged from the start.
+RESET_N stays at 0 V through the whole trip ramp and never falls through VDD/2,
+so a trip bench that waits for that fall prints no trip.fall_v and the fault is
+no catch. Moving the hold threshold below the start-up threshold would release
+a core that is still starting. The finding is serious.
+
+The circuit is right to hold reset for a dead core, so the bench changed. The
+trip bench holds VDD at 3.3 V for 500 µs, longer than the release delay, and
+trip.fall_v is the VDD at the first instant of the falling ramp at which
+RESET_N is below VDD/2. A block that never releases reads 3.3 V and fails the
+2.91 V limit with a figure. The measures of the decision's edges are listed as
+may fail, so that a decision that never moves leaves a figure and not a void
+run. On SKY130 the fault ratio_cut fails trip_fall with 3.3 V at every corner
+and temperature. SG13G2 is open under ``mound:fault:ratio_cut``.
+
+2.3. Switch kick
+~~~~~~~~~~~~~~~~
+
+A switch sized to 5 % of R_hys at ss and -40 °C needs W/L of about 14 and
+injects about 8 fC into the tap's 80 fF, about 100 mV against a 36 mV
+hysteresis step at the tap. The kick points back across VREF at both edges,
+and the comparator's first stage can integrate enough of it to revert the
+decision. The finding is moderate.
+
+The switch on SKY130 is a 2/0.5 NMOS with BAD on its gate, and a dummy of half
+its width on each side, source tied to drain, has DECISION on its gate, so the
+dummies take back the channel charge that the switch moves. ``make kick``
+drives the decision trigger's input with a 100 ns edge, so that the switch and
+the dummies see the edges of the block's own trigger and buffer, and measures
+TAP at VDD = 2.8 V. At tt, 27 °C the step at TAP is 32.1 mV and the kick
+beyond it 0.05 mV, and at ss and -40 °C 1.0 mV, against a third of the step,
+10.7 mV. A trigger input stepped in 1 ns gives 11.1 mV when the switch opens,
+just over the third, but the comparator's second stage moves its output over
+hundreds of nanoseconds. On the slow ramps of the trip bench DECISION changes
+once each way at every corner and temperature (rows fall_edges and
+rise_edges). SG13G2 is open with its block.
+
+2.4. CI time
+~~~~~~~~~~~~
+
+About 122 bench runs per kit on the schematic, 27 more for the faults and the
+vce bench on SG13G2 come to about 300 runs. At a minute each on two cores CI
+would take about 150 minutes against its limit of 60. The finding is moderate.
+
+Each bench run must average about 15 s on one core, and the time of each bench
+is measured on its first run. On SKY130 at tt, ss and ff, one run on one core
+took 4.1 to 4.7 s for trip, 1.1 to 1.9 s for iq, 1.9 to 2.7 s for delay and
+9.2 to 9.6 s for startup. The ramp, hold, release, drift and leakage benches
+are not built, and SG13G2 is not timed.

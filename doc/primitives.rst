@@ -101,3 +101,25 @@ least 10 contacts, and every pin lies 0 nm from the grid. The ring check finds
 each ring from the device diffusion it encloses. Every device must sit inside
 a closed ring, and any piece of tap that encloses no device is reported as an
 open ring, so a ring broken into pieces fails however it was broken.
+
+Netlist primitives of the block
+-------------------------------
+
+The block uses four more primitives whose netlists exist and whose layouts are
+not drawn yet. Each writes its subcircuit through the same template, with its
+dummies as real devices, so that the layout generator can later emit the same
+text for LVS.
+
+==============  =============================================  ==============================================================
+Primitive       Ports                                          Netlist
+==============  =============================================  ==============================================================
+mirror          IN, OUT1 to OUTn, S, B                         equal units: reference units diode-connected on IN, each output a count of units, one dummy at each end with every terminal on S
+abba_pair       DA, DB, GA, GB, S, B                           unit devices of sides A and B in the order ABBA, one dummy at each end with every terminal on B
+resistor_array  NAME_A and NAME_B of each resistor, BODY       strings of equal units in series and parallel, each string written as one device of the string's length, dummy units at both ends on BODY
+mos_capacitor   TOP, BOTTOM                                    thick-oxide gate capacitor, gates on TOP, drain, source and body of every finger on BOTTOM
+==============  =============================================  ==============================================================
+
+A channel longer than the kit's longest binned length (20 µm on SKY130) is
+written as a series stack of equal devices whose inner nets are named after
+the device. The bipolar array takes the count of Q2 units per tile as a
+parameter, so that the block's ratio fault can cut it.

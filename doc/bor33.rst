@@ -1,0 +1,96 @@
+bor33
+=====
+
+bor33 holds RESET_N low while its 3.3 V supply is below the falling trip of
+2.80 V and for a release delay after the supply has come back. It is described
+once in ``mound/blocks/bor33.py`` as instances of primitives and devices with
+the nets between them, and the same description renders the netlist on each
+kit. The sizes come from the sizing data of the kit (``doc/sizing.rst``) and
+from the table of sizes in the description. This page describes the SKY130
+block, which is signed off on its schematic. Its layout is not drawn yet.
+
+Ports
+-----
+
+=======  =========  ===========================================================
+Port     Direction  Function
+=======  =========  ===========================================================
+VDD      supply     monitored 3.3 V rail, also the block's own supply
+VSS      ground     ground and substrate
+RESET_N  output     low while VDD is below the trip and during the release delay
+=======  =========  ===========================================================
+
+The nets VREF, X, Y, TAP, DECISION and REL keep their names in the netlist, so
+that benches can probe them as ``v(xdut.vref)`` and so on.
+
+Circuit
+-------
+
+Core
+~~~~
+
+The bandgap core is the one-tile bipolar array (Q1 in the centre, eight Q2
+units around it, a ring of dummies) with the emitter of Q1 on X and the eight
+Q2 emitters on E2. Two equal resistors R2 hang from VREF, one to X and one to
+Y, and R1 runs from Y to E2. R1 is four parallel strings of three units and each
+R2 is eight units, all 0.69 µm wide res_xhigh_po units of 242 kΩ in one array
+with a dummy unit at each end. Each string is written as one device of the
+string's length, so the netlist has one device per string.
+
+Amplifier A1 compares X with Y. Its PMOS input pair (14 units of 10/10 a side
+in ABBA order, tail T) works into an NMOS mirror load, and a second NMOS stage
+pulls the gate PG of the PMOS mirror whose eight-unit output drives VREF. A
+gate capacitor on PG and another on the first-stage output O1 set the loop's
+compensation. The PG mirror has two more outputs of two units each: the tail of
+A1 and the PTAT copy MP3, which feeds the NMOS bias mirror NB. That mirror gives
+the comparator's tail (CT), the load of its second stage (C2) and a
+three-unit sense copy (SC) for the start-up.
+
+Start-up
+~~~~~~~~
+
+An always-on PMOS pull-up of 0.42/240 feeds the node SU, and a diode-connected
+NMOS sets its level. The sense copy SC steals that current through a small
+device whose gate is on VREF, so SU is pulled to ground once the core current
+is up. While SU is high, one NMOS sinks current from PG, which turns the output
+device on, and a second path sources current into O1. Both are fully off in
+normal operation, and SU also drives the hold device of the release capacitor.
+
+Comparator and hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider is a second res_xhigh_po array: R_top of 55 units from VDD to TAP,
+R_hys of two units from TAP to H and R_bot of 41 units from H to VSS, with units
+of 84.2 kΩ. The comparator has an NMOS input pair with VREF and TAP on its gates
+(ABBA, tail CT), a PMOS mirror load and a PMOS second stage into the NB mirror's
+output C2. A CMOS Schmitt trigger turns C2 into BAD, high for a low supply, and
+an inverter gives DECISION, high for a good supply.
+
+The NMOS switch across R_hys has BAD on its gate, so R_hys is shorted while the
+block is in reset and the rising trip lies above the falling one. A dummy of
+half the switch's width sits on each side of it, source and drain tied, with
+DECISION on its gate, so the charge that the switch moves at an edge is taken
+back by the dummies.
+
+Release and output
+~~~~~~~~~~~~~~~~~~
+
+A PMOS of 1/14 on PG charges the release capacitor (a thick-oxide NMOS of
+20/18) on REL with a PTAT current. BAD discharges REL at once through an NMOS,
+and SU holds it discharged, with no need of core bias, until the core current
+is in its working range. A second Schmitt trigger turns REL into S, which
+carries a small capacitor to VDD so that S starts high at power-up, and a
+push-pull stage inverts S into RESET_N.
+
+Devices and operating point
+---------------------------
+
+.. include:: bor33_sky130.rst
+
+The line for the release current, the Schmitt triggers, the output and the
+start-up draws 0.13 µA against 0.20 µA in the budget, because the release
+current and the idle logic draw almost nothing and the start-up pull-up is the
+whole line. The A1 output stage, the reference of the PG mirror, draws 0.07 µA
+and has no line of its own. The total stays below the typical budget of
+1.9 µA. ``tests/test_bor33.py`` compares each line with the budget within 25 %
+and lists the first as an expected miss.
