@@ -28,8 +28,11 @@ sizing: $(VENV)/installed
 	$(PY) -m mound.sizing --data mound/sizing/data --doc doc/sizing.rst
 
 # device table and operating point of bor33 for doc/bor33.rst
+# the corner table reads the figures of the last signoff run of bor33_sky130
 bor33-doc: $(VENV)/installed
 	$(PY) -m mound.blocks.report sky130 --out doc/bor33_sky130.rst
+	$(PY) -m mound.blocks.report sky130 --values build/signoff/bor33_sky130/spec/values.csv \
+	  --config signoff/bor33_sky130.toml --out doc/bor33_sky130_corners.rst
 
 # charge kick of the hysteresis switch at TAP at three corners; a run of its own, outside make check
 kick: $(VENV)/installed

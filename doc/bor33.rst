@@ -94,3 +94,59 @@ whole line. The A1 output stage, the reference of the PG mirror, draws 0.07 µA
 and has no line of its own. The total stays below the typical budget of
 1.9 µA. ``tests/test_bor33.py`` compares each line with the budget within 25 %
 and lists the first as an expected miss.
+
+Figures at each corner
+----------------------
+
+The trip, hysteresis, Iq and delay rows of the specification and the
+project's start-up rows are met on the schematic at every corner and
+temperature. The 40-sample trip σ at tt is 14.5 mV against the 25 mV allowed,
+from the same run. Every row waits for the block's layout, because it must
+also hold on the extracted netlist.
+
+.. include:: bor33_sky130_corners.rst
+
+The falling trip spans 2.786 to 2.802 V, and the sizing report predicts
+2.788 to 2.801 V at tt. Under the planted faults the same benches fail: with
+one Q2 unit per tile the block never leaves reset and trip_fall reads 3.3 V,
+with R_hys shorted the hysteresis falls to 0.9 to 2.3 mV, and without the two
+devices through which the start-up acts VREF stays at 6 to 12 mV.
+
+Switch kick
+-----------
+
+``make kick`` (``python -m mound.blocks.kick``) cuts the decision trigger's
+input from the comparator, drives it with a 100 ns edge at VDD = 2.8 V and
+measures TAP. The switch and its dummies then move with the edges of the
+block's own trigger and buffer.
+
+======  =========  ================  =================  =================
+Corner  Temp (°C)  Step at TAP (mV)  Kick closing (mV)  Kick opening (mV)
+======  =========  ================  =================  =================
+tt      27         32.1              0.05               0.00
+ss      -40        32.2              0.07               1.03
+ff      125        31.9              0.09               0.00
+======  =========  ================  =================  =================
+
+A third of the step, 10.7 mV, is the limit. A trigger input stepped in 1 ns
+makes the switch open faster than the dummies close and gives 11.1 mV at tt,
+but the comparator's second stage slews over hundreds of nanoseconds.
+
+Bench times
+-----------
+
+One run of each bench at tt, ss and ff on one core, with the block's netlist
+and the kit's models, took the times below (``signoff run`` runs several at a
+time).
+
+=======  ==========  =================
+Bench    Runs        Time per run (s)
+=======  ==========  =================
+trip     9, and 40   4.1 to 4.7
+iq       9           1.1 to 1.9
+delay    9           1.9 to 2.7
+startup  9           9.2 to 9.6
+=======  ==========  =================
+
+The trip bench's 40 runs are the Monte Carlo samples at tt. The faults add 9
+runs each.

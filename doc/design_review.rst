@@ -33,7 +33,7 @@ No.    Finding                                                      Severity  St
 9      A VBE sweep at fixed current misses the real core current    moderate  swept at the core current; SKY130 VREF at -40 and 125 °C within 5 mV of the sizing in ``tests/test_bor33.py``; open on SG13G2
 S1     A low or missing VREF reads as a good supply                 serious   not built, open, ``bor33_*:spec:hold_low``
 S2     The release delay has no value, measurement or limit         moderate  not built, open, ``bor33_*:spec:release_delay``
-2.1    hold_low measured the response, not the hold, after a fall  serious   open, ``bor33_*:spec:hold_low`` (the hold bench is not built)
+2.1    hold_low measured the response, not the hold, after a fall   serious   open, ``bor33_*:spec:hold_low`` (the hold bench is not built)
 2.2    With the hold path, the ratio fault left no trip figure      serious   SKY130: ratio_cut fails trip_fall at 3.3 V; open on SG13G2
 2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 1.0 mV against a 32 mV step (``make kick``), one edge each way
 2.4    CI time did not fit at a minute per bench run                moderate  SKY130 bench runs of 1 to 10 s on one core; ramp, hold and release benches not yet timed

@@ -191,3 +191,77 @@ def test_kick_run_with_a_value_missing_or_no_step_fails():
     values.update({"open_before": 0.01, "open_after": 0.01, "open_high": 0.01, "open_low": 0.01})
     with pytest.raises(ValueError, match="does not move"):
         kick.kicks(values)
+
+
+# the mismatch study's netlist
+from mound.blocks import mismatch  # noqa: E402
+
+
+def kit_lines(netlist):
+    kit = tech.get(KIT)
+    models = {kit.role(role).model for role in ("nmos", "pmos", "resistor", "bipolar")}
+    return models, [line for line in netlist.splitlines() if line[:1] in "xX" and set(line.split()) & models]
+
+
+def test_quieted_keeps_the_mismatch_of_the_kept_instances_only(text):
+    block = bor33.describe(KIT)
+    models, lines = kit_lines(text)
+    quiet = mismatch.quieted(text, block, models, ("divider", "a1_load_in"))
+    _, changed = kit_lines(quiet)
+    loud = [line for line in changed if not line.endswith(mismatch.QUIET)]
+    assert len(changed) == len(lines)
+    assert len(loud) == 7 + 4
+    assert all(line.startswith(("xR", "xa1_load_in_")) for line in loud)
+
+
+def test_a_device_of_no_instance_fails(text):
+    block = bor33.describe(KIT)
+    models, _ = kit_lines(text)
+    stray = text.replace(".ends bor33\n", "xstray A B C D sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends bor33\n", 1)
+    with pytest.raises(ValueError, match="stray"):
+        mismatch.quieted(stray, block, models, ())
+
+
+# the design page's corner table
+from mound.blocks import report  # noqa: E402
+
+CONFIG = str(ROOT / "signoff" / "bor33_sky130.toml")
+VALUES = ROOT / "tests" / "cases" / "bor33_values.csv"
+
+
+@pytest.mark.parametrize("value, inside", [(2.9099, True), (2.9101, False), (2.6901, True), (2.6899, False)])
+def test_margin_just_past_each_limit(value, inside):
+    row = {"name": "trip_fall", "min": 2.69, "max": 2.91}
+    assert (report.margin(value, row) > 0) == inside
+
+
+def test_margin_of_a_row_without_limit_fails():
+    with pytest.raises(ValueError, match="no limit"):
+        report.margin(1.0, {"name": "area"})
+
+
+def test_corner_table_reads_every_row(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = report.corner_figures(VALUES, CONFIG, report.ROWS)
+    assert "ff_hot temp=125" in text and "2.786" in text
+
+
+def test_corner_table_with_a_row_missing_or_unknown_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines = VALUES.read_text().splitlines()
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(line for line in lines if not line.startswith("iq,")) + "\n")
+    with pytest.raises(ValueError, match="no figure of iq"):
+        report.corner_figures(short, CONFIG, report.ROWS)
+    unknown = tmp_path / "unknown.csv"
+    unknown.write_text("\n".join(lines + ["no_such_row,tt,1,V,schematic"]) + "\n")
+    with pytest.raises(ValueError, match="no_such_row"):
+        report.corner_figures(unknown, CONFIG, report.ROWS + ("no_such_row",))
+
+
+def test_corner_table_with_a_garbled_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text(VALUES.read_text().replace("1.806", "1.8.06"))
+    with pytest.raises(ValueError):
+        report.corner_figures(garbled, CONFIG, report.ROWS)

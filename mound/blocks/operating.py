@@ -121,12 +121,14 @@ def _key(line):
     return re.sub(r"\W+", "_", line.lower()).strip("_")[:24]
 
 
-def run(kit, text, body, corner_name="tt", temperature=27, folder=None, title="bor33"):
-    """Run a deck body on a netlist text in batch ngspice, in `folder` or a scratch folder, and return the log."""
+def run(kit, text, body, corner_name="tt", temperature=27, folder=None, title="bor33", seed=None):
+    """Run a deck body on a netlist text in batch ngspice, in `folder` or a scratch folder, and return the log.
+
+    With a seed the kit's mismatch is switched on and the run is one sample."""
     with tempfile.TemporaryDirectory(prefix="mound-block-") as scratch:
         where = Path(folder or scratch)
         where.mkdir(parents=True, exist_ok=True)
         (where / "block.spice").write_text(text)
-        return ngspice.run(kit, "block_run.sp.j2", folder=where, title=title, mismatch=False,
+        return ngspice.run(kit, "block_run.sp.j2", folder=where, title=title, mismatch=seed is not None, seed=seed,
                            corner=corner(corner_name), temperature=temperature,
                            netlist=str((where / "block.spice").resolve()), body=body)
