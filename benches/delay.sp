@@ -4,7 +4,15 @@ xdut vdd 0 rst bor33
 vdd vdd 0 pwl(0 0 10u 3.3 600u 3.3 601u 2.5)
 crst rst 0 {cload}
 .control
-tran 0.1u 620u 0 1u
+* the kit's poly resistor turns negative far beyond its rated voltage, and a long time step can land the
+* solver there, so the run is repeated with a shorter largest step while Y is out of range
+foreach step 1u 0.5u 0.2u
+  tran 0.1u 620u 0 $step
+  meas tran m_ymax max v(xdut.y)
+  if m_ymax le 3.6
+    break
+  end
+end
 let rlow = v(rst) - v(vdd)/2
 meas tran before find v(rst) at=600u
 if before lt 1.65
@@ -15,8 +23,6 @@ let t_fall = 620u
 meas tran t_fall when rlow=0 fall=1 from=600u
 let fall_us = (t_fall - 600u) * 1e6
 echo "fall_us = $&fall_us"
-* the kit's poly resistor turns negative far beyond its rated voltage, so a solver that lands there has left the circuit
-meas tran m_ymax max v(xdut.y)
 if m_ymax gt 3.6
   echo "Error: the solution left the physical range (Y reached $&m_ymax V)"
 end

@@ -3,7 +3,15 @@ trip
 xdut vdd 0 rst bor33
 vdd vdd 0 pwl(0 0 10u 3.3 500u 3.3 520u 2.93 5.72m 2.67 6.72m 1.2 7.72m 2.7 14.72m 3.05)
 .control
-tran 0.2u 14.72m 0 5u
+* the kit's poly resistor turns negative far beyond its rated voltage, and a long time step can land the
+* solver there, so the run is repeated with a shorter largest step while Y is out of range
+foreach step 5u 2u 1u
+  tran 0.2u 14.72m 0 $step
+  meas tran m_ymax max v(xdut.y)
+  if m_ymax le 3.6
+    break
+  end
+end
 let half = v(vdd)/2
 let rlow = v(rst) - half
 let dgood = v(xdut.decision) - half
@@ -51,8 +59,6 @@ echo "hysteresis_v = $&hysteresis_v"
 echo "decision_fall_v = $&decision_fall_v"
 echo "fall_edges = $&fall_edges"
 echo "rise_edges = $&rise_edges"
-* the kit's poly resistor turns negative far beyond its rated voltage, so a solver that lands there has left the circuit
-meas tran m_ymax max v(xdut.y)
 if m_ymax gt 3.6
   echo "Error: the solution left the physical range (Y reached $&m_ymax V)"
 end

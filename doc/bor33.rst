@@ -116,21 +116,26 @@ Switch kick
 -----------
 
 ``make kick`` (``python -m mound.blocks.kick``) cuts the decision trigger's
-input from the comparator, drives it with a 100 ns edge at VDD = 2.8 V and
-measures TAP. The switch and its dummies then move with the edges of the
-block's own trigger and buffer.
+input from the comparator and drives it with a 100 ns edge, 150 µs after VDD
+has risen to 3.0 V, and measures TAP. The switch and its dummies then move
+with the edges of the block's own trigger and buffer. VDD is held above the
+trip, because at the trip the comparator's own nodes move TAP by a few
+millivolts through the gate capacitance of its input pair.
 
 ======  =========  ================  =================  =================
 Corner  Temp (°C)  Step at TAP (mV)  Kick closing (mV)  Kick opening (mV)
 ======  =========  ================  =================  =================
-tt      27         32.1              0.05               0.00
-ss      -40        32.2              0.07               1.03
-ff      125        31.9              0.09               0.00
+tt      27         34.5              0.025              0.005
+ss      -40        34.5              0.014              0.004
+ff      125        34.3              0.035              0.005
 ======  =========  ================  =================  =================
 
-A third of the step, 10.7 mV, is the limit. A trigger input stepped in 1 ns
-makes the switch open faster than the dummies close and gives 11.1 mV at tt,
-but the comparator's second stage slews over hundreds of nanoseconds.
+A third of the step, 11.5 mV, is the limit. With the trigger input stepped in
+1 ns, the switch opens before DECISION has turned the dummies on, and the kick
+at tt is 13.9 mV when the switch opens, over the third. The comparator's
+second stage slews over hundreds of nanoseconds, so the block never makes
+such an edge, but the dummies cancel the charge only while the two edges
+overlap.
 
 Bench times
 -----------
@@ -150,3 +155,33 @@ startup  9           9.2 to 9.6
 
 The trip bench's 40 runs are the Monte Carlo samples at tt. The faults add 9
 runs each.
+
+Mismatch
+--------
+
+``python -m mound.blocks.mismatch sky130`` runs the trip bench at tt and
+27 °C with 40 samples (seeds 1 to 40) once for each line of the mismatch
+budget, with the mismatch of every device outside that line switched off, and
+once with all of it. The SKY130 model cards divide every mismatch term by
+the square root of the instance parameter ``mult`` and use it nowhere else, so
+the run gives each device outside the line a ``mult`` of 10¹² and leaves its
+DC behaviour unchanged. The budget is that of the sizing report. The run is
+not part of ``make check``.
+
+==================  ==============  ===========
+Line                Simulated (mV)  Budget (mV)
+==================  ==============  ===========
+A1 offset           13.55           14.12
+Q1 against Q2       1.96            1.95
+R2 pair and R1      5.13            5.30
+Divider ratio       2.82            3.33
+Comparator offset   5.46            2.37
+All                 14.53           15.74
+==================  ==============  ===========
+
+The 40-sample trip σ of ``signoff run`` is 14.5 mV, the same figure as the
+run with all mismatch. A1 sets most of the spread, as planned. The comparator
+gives 2.3 times its budget line, because its input pair is two 10/4 units a
+side (80 µm²) where the plan assumed 20/10 (200 µm²), with a smaller load as
+well. The root sum of the lines is 15.9 mV, within the sampling error of a
+40-sample σ (about 11 %) of the 14.5 mV of the whole.

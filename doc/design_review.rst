@@ -35,7 +35,7 @@ S1     A low or missing VREF reads as a good supply                 serious   no
 S2     The release delay has no value, measurement or limit         moderate  not built, open, ``bor33_*:spec:release_delay``
 2.1    hold_low measured the response, not the hold, after a fall   serious   open, ``bor33_*:spec:hold_low`` (the hold bench is not built)
 2.2    With the hold path, the ratio fault left no trip figure      serious   SKY130: ratio_cut fails trip_fall at 3.3 V; open on SG13G2
-2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 1.0 mV against a 32 mV step (``make kick``), one edge each way
+2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 0.04 mV against a 34 mV step (``make kick``), one edge each way
 2.4    CI time did not fit at a minute per bench run                moderate  SKY130 bench runs of 1 to 10 s on one core; ramp, hold and release benches not yet timed
 =====  ===========================================================  ========  ======================================================
 
@@ -359,13 +359,14 @@ its width on each side, source tied to drain, has DECISION on its gate, so the
 dummies take back the channel charge that the switch moves. ``make kick``
 drives the decision trigger's input with a 100 ns edge, so that the switch and
 the dummies see the edges of the block's own trigger and buffer, and measures
-TAP at VDD = 2.8 V. At tt, 27 °C the step at TAP is 32.1 mV and the kick
-beyond it 0.05 mV, and at ss and -40 °C 1.0 mV, against a third of the step,
-10.7 mV. A trigger input stepped in 1 ns gives 11.1 mV when the switch opens,
-just over the third, but the comparator's second stage moves its output over
-hundreds of nanoseconds. On the slow ramps of the trip bench DECISION changes
-once each way at every corner and temperature (rows fall_edges and
-rise_edges). SG13G2 is open with its block.
+TAP at VDD = 3.0 V. At tt, ss and ff the step at TAP is 34.3 to 34.5 mV and
+the kick beyond it at most 0.035 mV, against a third of the step, 11.5 mV. A
+trigger input stepped in 1 ns gives 13.9 mV when the switch opens, over the
+third, because the dummies then turn on after the switch has opened. The
+comparator's second stage moves its output over hundreds of nanoseconds. On
+the slow ramps of the trip bench DECISION changes once each way at every
+corner and temperature (rows fall_edges and rise_edges). SG13G2 is open with
+its block.
 
 2.4. CI time
 ~~~~~~~~~~~~

@@ -17,7 +17,7 @@ SIZES = {
         "pullup": (0.42, 240),
         "startup_diode": (2, 8), "startup_sink": (2, 8), "startup_source": (2, 8), "kick": (0.42, 2),
         "comparator_pair": (10, 4, 2),
-        "comparator_load": (4, 16),
+        "comparator_load": (4, 40),
         "second_stage": (2, 4),
         "switch": (2, 0.5),
         "logic": (0.42, 0.84, 1),

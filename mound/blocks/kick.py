@@ -6,8 +6,8 @@ from mound import tech
 from mound.blocks import bor33, operating, render
 from mound.sizing import ngspice
 
-VDD = 2.8
-CLOSE, OPEN, END = 20e-6, 50e-6, 80e-6
+VDD = 3.0
+CLOSE, OPEN, END = 150e-6, 200e-6, 250e-6
 
 
 def driven(text, edge):
@@ -38,9 +38,8 @@ def body():
         ]
     names = [f"{name}_{part}" for name in ("close", "open") for part in ("before", "after", "high", "low")]
     return "\n".join([
-        "xdut vdd 0 rst bor33", f"vdd vdd 0 {VDD}",
-        ".nodeset v(xdut.vref)=1.2 v(xdut.x)=0.65 v(xdut.y)=0.65",
-        ".control", f"tran 1n {END:g} 0 20n", *figures, "echo point 0", f"print {' '.join(names)}", ".endc"])
+        "xdut vdd 0 rst bor33", f"vdd vdd 0 pwl(0 0 10u {VDD})",
+        ".control", f"tran 10n {END:g} 0 50n", *figures, "echo point 0", f"print {' '.join(names)}", ".endc"])
 
 
 def kicks(values):
