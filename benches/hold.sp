@@ -1,0 +1,58 @@
+hold
+.option method=gear rshunt=1e12 vntol=1e-7 reltol=5e-4
+.param start=0 level=0.8
+xdut vdd 0 rst bor33
+crst rst 0 1p
+
+* a fall starts from the operating point at 3.3 V, which must be the released state
+vdd vdd 0 pwl(0 {start} 5u {start} 15u {level} 1.015m {level})
+
+.control
+let failed = 0
+foreach start 0 3.3
+  foreach level 0.8 1.2 1.6 2.0 2.3 2.6
+    alterparam start = $start
+    alterparam level = $level
+    reset
+    tran 0.1u 1.015m 0 5u
+
+    * the window is built from samples because meas max from a crossing time can take the sample before the crossing
+    let window = time lt 0
+    if $start eq 0
+      echo "rise to $level V"
+      let window = time ge (5u + 10u * 0.8 / $level)
+    else
+      echo "fall to $level V"
+      meas tran m_start find v(rst) at=0
+      if m_start lt 1.65
+        echo "Error: RESET_N is at $&m_start V at 3.3 V before the fall, so the block is not released"
+      end
+      let early = (v(rst) lt 0.1) * (time le 35u)
+      if vecmax(early) gt 0
+        let window = integ(early) gt 0
+        let low_us = (vecmin(time + 1 - early) - 15u) * 1e6
+        echo "fall_low_us = $&low_us"
+      else
+        echo "RESET_N has not fallen below 0.1 V within 20 us of VDD reaching $level V"
+        let failed = failed + 1
+      end
+    end
+
+    * samples outside the window read 0 V, so a window spent below 0 V reads 0 V
+    if vecmax(window) gt 0
+      let reset_max_v = vecmax(v(rst) * window)
+      echo "reset_max_v = $&reset_max_v"
+    end
+
+    * the kit's poly resistor turns negative far beyond its rated voltage, so a solver that lands there has left the circuit
+    meas tran m_ymax max v(xdut.y)
+    if m_ymax gt 3.6
+      echo "Error: the solution left the physical range (Y reached $&m_ymax V)"
+    end
+  end
+end
+if failed gt 0
+  echo "Error: $&failed falls gave no hold window"
+end
+.endc
+.end

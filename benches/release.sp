@@ -1,0 +1,35 @@
+release
+.option method=gear rshunt=1e12 vntol=1e-7 reltol=5e-4
+xdut vdd 0 rst bor33
+crst rst 0 1p
+vdd vdd 0 pwl(0 0 10u 2.5 200u 2.5 201u 3.3)
+
+.control
+tran 0.1u 650u 0 2u
+
+* settled low before the step
+meas tran m_before find v(rst) at=200u
+meas tran m_rel find v(xdut.rel) at=200u
+if m_before gt 0.1
+  echo "Error: RESET_N is at $&m_before V before the step, so it has not settled low"
+end
+if m_rel gt 0.1
+  echo "Error: the release capacitor is at $&m_rel V before the step, so it has not settled"
+end
+
+* a release missing by the end of the run reads 450 us
+let t_release = 650u
+let rhigh = v(rst) - v(vdd) / 2
+if vecmax(rhigh * (time gt 200u)) gt 0
+  meas tran t_release when rhigh=0 rise=1 from=200u
+end
+let delay_us = (t_release - 200u) * 1e6
+echo "delay_us = $&delay_us"
+
+* the kit's poly resistor turns negative far beyond its rated voltage, so a solver that lands there has left the circuit
+meas tran m_ymax max v(xdut.y)
+if m_ymax gt 3.6
+  echo "Error: the solution left the physical range (Y reached $&m_ymax V)"
+end
+.endc
+.end
