@@ -5,7 +5,7 @@ KITS := sky130
 CONFIGS := prims_sky130 prims_sg13g2 bor33_sky130 bor33_sg13g2
 GDS := build/sky130/gds
 
-.PHONY: all gds views sizing bor33-doc kick layout-checks test signoff pending check clean
+.PHONY: all gds views sizing bor33-doc kick mismatch standins layout-checks test signoff pending check clean
 
 all: gds
 
@@ -39,6 +39,14 @@ kick: $(VENV)/installed
 	$(PY) -m mound.blocks.kick sky130 --corner tt --temperature 27
 	$(PY) -m mound.blocks.kick sky130 --corner ss --temperature -40
 	$(PY) -m mound.blocks.kick sky130 --corner ff --temperature 125
+
+# trip sigma from each line of the mismatch budget alone, about 20 minutes on two cores
+mismatch: gds
+	$(PY) -m mound.blocks.mismatch sky130 --workers 2
+
+# the hold bench on stand-in detectors that must pass and fail
+standins:
+	python3 tests/cases/standins/check_standins.py
 
 layout-checks: gds
 	$(PY) -m mound.checks centroid $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds

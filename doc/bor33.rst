@@ -98,19 +98,93 @@ and lists the first as an expected miss.
 Figures at each corner
 ----------------------
 
-The trip, hysteresis, Iq and delay rows of the specification and the
-project's start-up rows are met on the schematic at every corner and
-temperature. The 40-sample trip σ at tt is 14.5 mV against the 25 mV allowed,
-from the same run. Every row waits for the block's layout, because it must
-also hold on the extracted netlist.
+Every binding row of the specification and every row of the project's own is
+met on the schematic at every corner and temperature, and at every tramp and
+cload of the ramp rows. The 40-sample trip σ at tt is 12.1 mV against the
+25 mV allowed. Every row waits for the block's layout, because it must also
+hold on the extracted netlist. The table gives, at each corner, the figure
+nearest the row's limit.
 
 .. include:: bor33_sky130_corners.rst
 
-The falling trip spans 2.786 to 2.802 V, and the sizing report predicts
-2.788 to 2.801 V at tt. Under the planted faults the same benches fail: with
-one Q2 unit per tile the block never leaves reset and trip_fall reads 3.3 V,
-with R_hys shorted the hysteresis falls to 0.9 to 2.3 mV, and without the two
+The falling trip spans 2.785 to 2.802 V, and the sizing report predicts 2.788
+to 2.801 V at tt. Under the planted faults the same benches fail: with one Q2
+unit per tile the block never leaves reset and trip_fall reads 3.3 V, with
+R_hys shorted the hysteresis falls to 0.9 to 2.3 mV, and without the two
 devices through which the start-up acts VREF stays at 6 to 12 mV.
+
+Ramps, holds and the release delay
+----------------------------------
+
+On a rising ramp RESET_N is released at the end of the release delay, at
+3.3 V for tramp of 10 and 100 µs and between 2.88 and 3.24 V for 1 and 10 ms.
+On a falling ramp RESET_N stays below 0.1 V from its first fall to the end of
+the window at VDD = 0.8 V. The ramp bench starts its rise from the DC
+operating point at 0.1 V, with the slope of a ramp from 0 V, because at ff and
+125 °C the solver failed to converge below about 30 mV and a run from 0 V took
+up to 150 s. No device conducts at 0.1 V, and the row's window opens at 0.8 V.
+
+The hold bench holds VDD for 1 ms at each level after a rise from 0 V or a
+fall from the released state. After a rise RESET_N stays below 2 mV. After a
+fall the window opens at the first sample below 0.1 V, which is what the
+figures of 45 to 98 mV are, and RESET_N falls below 0.1 V at most 0.5 µs
+after VDD reaches its level. ``make standins`` runs the hold and ramp benches on
+stand-in detectors of ``tests/cases/standins``, behavioural subcircuits that
+are not part of ``make check``. On the hold bench the one that responds in
+3 µs passes, the one that releases 30 µs into a 2.0 V hold fails with 2.0 V,
+and one that responds in 30 µs gives no window on a fall, a failed
+measurement. On the ramp bench at tramp = 1 ms the 3 µs detector reads
+0.098 V on the fall (the first sample below 0.1 V) and releases at 2.70 V,
+and one that releases at VDD = 1.0 V fails ramp_release with 1.0 V.
+
+The release delay, from a step of VDD from 2.5 to 3.3 V to RESET_N rising
+through VDD/2, is 79.6 to 111.8 µs. ngspice gives the res_xhigh_po body no
+temperature coefficient, because its value depends on its own voltage, so the
+charging current lacks the fall of resistance with temperature that silicon
+will show. The sizing report gives the card's factors.
+
+=======  =============  =============  ==============
+Corner   -40 °C (µs)    27 °C (µs)     125 °C (µs)
+=======  =============  =============  ==============
+tt       106.4          97.7           88.0
+ss_cold  111.8          104.0          94.3
+ff_hot   100.0          89.8           79.6
+=======  =============  =============  ==============
+
+Drift
+-----
+
+The drift bench finds the falling trip at -40, -10, 27, 50, 75, 100 and
+125 °C in one run. The box-method drift is 26.9 ppm/°C at tt, 27.7 at ss and
+25.6 at ff, against the stretch limit of 150 ppm/°C, with the same caveat on
+the resistor's temperature coefficient.
+
+Leakage at 125 °C
+-----------------
+
+The threshold of a MOSFET falls linearly with temperature, and the
+space-charge and lateral bipolar currents grow exponentially with it (A
+Temperature-Dependent DC Model for Quarter-Micron LDD pMOSFET's Operating in a
+Bi-MOS Structure, sections III, IV and V), so the leakage bench runs at ff and
+125 °C only. It reads the channel current of every device that is off with
+RESET_N released and gives each as a share of the branch it disturbs. Each
+share is held to 1 %, which moves a copied current or the release delay by
+about 1 %, and the sum to the 1.0 µA that the current budget keeps for leakage.
+
+==================  ===========  =======  ==============================================
+Row                 Figure       Limit    Branch disturbed
+==================  ===========  =======  ==============================================
+leakage_startup     0.012 %      1 %      A1 second stage (PG) and A1 load (O1)
+leakage_switch      3.3e-13 %    1 %      divider current
+leakage_release     0.32 %       1 %      release charging current
+leakage_total       0.0019 µA    1.0 µA   leakage line of the current budget
+==================  ===========  =======  ==============================================
+
+The ngspice models give the junctions only gmin times their reverse bias at
+125 °C, so the figures are channel currents. ``tests/test_leakage_hand.py``
+compares the channel current of release_hold (2/8, gate at 29 mV, drain at
+3.3 V) at ff and 125 °C, 0.99 pA in ngspice, with a hand evaluation of the
+BSIM4 weak-inversion current from the kit's model card, 1.46 pA.
 
 Switch kick
 -----------
@@ -140,21 +214,28 @@ overlap.
 Bench times
 -----------
 
-One run of each bench at tt, ss and ff on one core, with the block's netlist
-and the kit's models, took the times below (``signoff run`` runs several at a
-time).
+The time of each run is the time from the writing of its deck to the end of
+its log in ``signoff run signoff/bor33_sky130.toml`` on three cores, with each
+ngspice run on one core.
 
-=======  ==========  =================
-Bench    Runs        Time per run (s)
-=======  ==========  =================
-trip     9, and 40   4.1 to 4.7
-iq       9           1.1 to 1.9
-delay    9           1.9 to 2.7
-startup  9           9.2 to 9.6
-=======  ==========  =================
+=======  ====  ==================  ==================
+Bench    Runs  Mean per run (s)    Range (s)
+=======  ====  ==================  ==================
+trip     49    5.0                 4.1 to 13.4
+ramp     24    4.6                 1.8 to 26.2
+hold     9     12.1                10.2 to 14.4
+release  9     2.1                 1.6 to 2.5
+startup  9     9.1                 8.7 to 9.3
+iq       9     1.9                 1.7 to 2.2
+delay    9     2.5                 2.0 to 2.9
+drift    3     14.4                13.9 to 15.1
+leakage  1     1.7                 1.7
+=======  ====  ==================  ==================
 
-The trip bench's 40 runs are the Monte Carlo samples at tt. The faults add 9
-runs each.
+The trip bench's 49 runs hold 40 Monte Carlo samples at tt. A hold run holds
+12 transients and a drift run 7. The longest trip run is a sample whose first
+transient left the physical range and was repeated with a shorter step. The
+faults add 27 runs. The 122 runs of the specification take 648 s of CPU.
 
 Mismatch
 --------
@@ -171,17 +252,21 @@ not part of ``make check``.
 ==================  ==============  ===========
 Line                Simulated (mV)  Budget (mV)
 ==================  ==============  ===========
-A1 offset           13.55           14.12
+A1 offset           13.54           14.12
 Q1 against Q2       1.96            1.95
-R2 pair and R1      5.13            5.30
-Divider ratio       2.82            3.33
-Comparator offset   5.46            2.37
-All                 14.53           15.74
+R2 pair and R1      5.26            5.30
+Divider ratio       2.88            3.33
+Comparator offset   3.75            2.37
+All                 12.07           15.74
 ==================  ==============  ===========
 
-The 40-sample trip σ of ``signoff run`` is 14.5 mV, the same figure as the
+The 40-sample trip σ of ``signoff run`` is 12.1 mV, the same figure as the
 run with all mismatch. A1 sets most of the spread, as planned. The comparator
-gives 2.3 times its budget line, because its input pair is two 10/4 units a
-side (80 µm²) where the plan assumed 20/10 (200 µm²), with a smaller load as
-well. The root sum of the lines is 15.9 mV, within the sampling error of a
-40-sample σ (about 11 %) of the 14.5 mV of the whole.
+gives 1.6 times its budget line, because its input pair is two 10/4 units a
+side (80 µm²) where the plan assumed 20/10 (200 µm²). A pair of 200 µm² was
+tried and gave 12.0 mV of trip σ, but it loads TAP, whose source resistance is
+about 2 MΩ, and the delay at ss and -40 °C rose from 2.6 to 4.0 µs against
+the 5 µs limit. The root sum of squares of the lines is 15.4 mV against
+12.1 mV for the whole. Each σ of 40 samples carries about 11 % of sampling
+error, and lines that are independent in the model are not uncorrelated in 40
+samples.

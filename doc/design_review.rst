@@ -24,19 +24,19 @@ No.    Finding                                                      Severity  St
 =====  ===========================================================  ========  ======================================================
 1      R2 and mirror mismatch reached the trip with a large gain    serious   SKY130 schematic: trip σ 14.5 mV over 40 samples, R2 step test in ``tests/test_bor33.py``; open on SG13G2, ``bor33_sg13g2:spec:trip_sigma``
 2      One SG13G2 tile cannot meet the trip σ row                   serious   open, ``prims_sg13g2:spec:bipolar_ratio`` and ``bor33_sg13g2:spec:trip_sigma``. The array generator takes N tiles, but the SG13G2 array and its Monte Carlo are not built.
-3      The current budget left out the resistor tempco              serious   budget lines with their factors in the sizing report; open, ``bor33_*:spec:iq``
+3      The current budget left out the resistor tempco              serious   budget lines with their factors in the sizing report; SKY130 schematic: Iq at most 2.58 µA, 8 % below the report's 2.81 µA at ff and 125 °C; open on SG13G2
 4      The start-up held the core in its zero state                 serious   SKY130 schematic: rows startup_vref and startup_settle met, fault no_startup caught; open on SG13G2
-5      The locked power-down ramp row could not be met              serious   open, ``bor33_*:spec:ramp_release`` and ``bor33_*:spec:ramp_low``
+5      The locked power-down ramp row could not be met              serious   SKY130 schematic: ramp_release at least 2.878 V and ramp_low at most 0.077 V, stand-ins in ``make standins``; open on SG13G2
 6      The hysteresis relation was 1.8 times optimistic             moderate  R_hys sized by the exact relation, unit test in ``tests/test_sizing.py``; open, ``bor33_*:spec:hysteresis``
 7      The ratio fault could void the trip run                      moderate  SKY130: fault ratio_cut caught by trip_fall at 3.3 V; open on SG13G2, ``mound:fault:ratio_cut``
 8      The switch kick could make the comparator chatter            moderate  SKY130 schematic: rows fall_edges and rise_edges met (one edge each way); open on SG13G2
 9      A VBE sweep at fixed current misses the real core current    moderate  swept at the core current; SKY130 VREF at -40 and 125 °C within 5 mV of the sizing in ``tests/test_bor33.py``; open on SG13G2
-S1     A low or missing VREF reads as a good supply                 serious   not built, open, ``bor33_*:spec:hold_low``
-S2     The release delay has no value, measurement or limit         moderate  not built, open, ``bor33_*:spec:release_delay``
-2.1    hold_low measured the response, not the hold, after a fall   serious   open, ``bor33_*:spec:hold_low`` (the hold bench is not built)
+S1     A low or missing VREF reads as a good supply                 serious   SKY130 schematic: hold_low at most 0.098 V at every level; open on SG13G2
+S2     The release delay has no value, measurement or limit         moderate  SKY130 schematic: release delay 79.6 to 111.8 µs; open on SG13G2 and for the Verilog model and datasheet
+2.1    hold_low measured the response, not the hold, after a fall   serious   hold bench with the window from RESET_N below 0.1 V; SKY130 schematic met, stand-ins in ``make standins``; open on SG13G2
 2.2    With the hold path, the ratio fault left no trip figure      serious   SKY130: ratio_cut fails trip_fall at 3.3 V; open on SG13G2
 2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 0.04 mV against a 34 mV step (``make kick``), one edge each way
-2.4    CI time did not fit at a minute per bench run                moderate  SKY130 bench runs of 1 to 10 s on one core; ramp, hold and release benches not yet timed
+2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 122 runs of the specification average 5.3 s on one core; SG13G2 not timed
 =====  ===========================================================  ========  ======================================================
 
 Findings of the design review
@@ -155,8 +155,13 @@ ramp_low      ramp.low_max_v  at most 0.4 V    highest RESET_N after it first fa
 
 The ramp bench must pass at each corner, tramp and load. At one point, a
 behavioural stand-in with an ideal detector must read about 0 V, and a stand-in
-that releases at VDD = 1.0 V must fail ramp_release. These runs are open under
-``bor33_*:spec:ramp_release`` and ``bor33_*:spec:ramp_low``.
+that releases at VDD = 1.0 V must fail ramp_release. On the SKY130 schematic
+the ramp bench passes at every corner, tramp and load (ramp_release at least
+2.878 V, ramp_low at most 0.077 V). ``make standins`` runs it at tramp = 1 ms
+on a stand-in that responds in 3 µs, which reads 0.098 V (the first sample
+below 0.1 V) and releases at 2.70 V, and on one that releases at VDD = 1.0 V,
+which fails ramp_release with 1.0 V. SG13G2 is open under
+``bor33_sg13g2:spec:ramp_release`` and ``bor33_sg13g2:spec:ramp_low``.
 
 6. Hysteresis relation
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -272,9 +277,10 @@ several levels from 0.8 to 2.6 V after fast rises and falls, and RESET_N must
 stay low at each level. The project's bor33 configurations on both kits hold
 this as the row hold_low: VDD rises from 0 V in 10 µs, or falls from 3.3 V in
 10 µs, to 0.8, 1.2, 1.6, 2.0, 2.3 or 2.6 V and stays there for 1 ms, and the
-highest RESET_N over each hold must be at most 0.4 V. The bench is built with
-the release stage, and until then the row is open under
-``bor33_*:spec:hold_low``.
+highest RESET_N over each hold must be at most 0.4 V. On SKY130 the release
+capacitor is held discharged by release_hold, whose gate is the start-up node
+SU, and the row is met on the schematic with at most 0.098 V. SG13G2 is open
+under ``bor33_sg13g2:spec:hold_low``.
 
 S2. The release delay has no value, measurement or limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -295,9 +301,11 @@ release_delay: VDD steps from 2.5 V, held until RESET_N is low and settled, to
 3.3 V in 1 µs, and the time from the start of the step to RESET_N rising
 through VDD/2 must lie between 30 and 300 µs at every corner and temperature.
 The window of ten to one leaves room for the 3.4 times current spread and the
-spread of the capacitor and the threshold. The bench is built with the release
-stage, and until then the row is open under ``bor33_*:spec:release_delay``,
-and the views under ``mound:view:verilog`` and ``mound:view:datasheet``.
+spread of the capacitor and the threshold. On the SKY130 schematic the delay is
+79.6 to 111.8 µs. ngspice gives the poly resistor no temperature coefficient,
+so the spread in silicon will be wider than simulated. SG13G2 is open under
+``bor33_sg13g2:spec:release_delay``, and the views under
+``mound:view:verilog`` and ``mound:view:datasheet``.
 
 Second round: the changed plan
 ------------------------------
@@ -323,8 +331,13 @@ that has not come within 20 µs of reaching the level is a failed measurement.
 The levels, the 0.4 V limit and the 1 ms hold are unchanged. The hold bench
 must pass at every corner and temperature, and two stand-ins of the project's
 own must be run outside CI: a detector that responds in 3 µs must pass, and one
-that releases 30 µs into a 2.0 V hold must fail. The bench and the stand-ins
-are not built and are open under ``bor33_*:spec:hold_low``.
+that releases 30 µs into a 2.0 V hold must fail. The hold bench builds its
+window from samples, because a measure of the maximum from a crossing time can
+take the sample before the crossing. On the SKY130 schematic the row is met at
+every corner, temperature and level, and RESET_N is below 0.1 V at most
+0.5 µs after VDD reaches its level. ``make standins`` shows the 3 µs stand-in
+passing and the one that releases at 2.0 V failing with 2.0 V. SG13G2 is open
+under ``bor33_sg13g2:spec:hold_low``.
 
 2.2. Ratio fault under the hold path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -378,5 +391,8 @@ would take about 150 minutes against its limit of 60. The finding is moderate.
 Each bench run must average about 15 s on one core, and the time of each bench
 is measured on its first run. On SKY130 at tt, ss and ff, one run on one core
 took 4.1 to 4.7 s for trip, 1.1 to 1.9 s for iq, 1.9 to 2.7 s for delay and
-9.2 to 9.6 s for startup. The ramp, hold, release, drift and leakage benches
-are not built, and SG13G2 is not timed.
+9.2 to 9.6 s for startup. In the whole SKY130 run of the specification, 122
+runs took 648 s of CPU, 5.3 s a run on average, with the hold bench (12
+transients a run) at 12.1 s and the drift bench (7 temperatures a run) at
+14.4 s. The times of each bench are in ``doc/bor33.rst``. SG13G2 is not
+timed.

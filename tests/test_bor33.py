@@ -265,3 +265,13 @@ def test_corner_table_with_a_garbled_figure_fails(tmp_path, monkeypatch):
     garbled.write_text(VALUES.read_text().replace("1.806", "1.8.06"))
     with pytest.raises(ValueError):
         report.corner_figures(garbled, CONFIG, report.ROWS)
+
+
+@pytest.mark.parametrize("first, second", [("0.0013", "0.0983"), ("0.0983", "0.0013")])
+def test_corner_table_keeps_the_figure_nearest_the_limit(tmp_path, monkeypatch, first, second):
+    monkeypatch.chdir(ROOT)
+    values = tmp_path / "hold.csv"
+    values.write_text(f"row,where,value,unit,netlist\nhold_low,tt temp=-40,{first},V,schematic\n"
+                      f"hold_low,tt temp=-40,{second},V,schematic\n")
+    text = report.corner_figures(values, CONFIG, ("hold_low",))
+    assert "0.0983" in text and "0.0013" not in text

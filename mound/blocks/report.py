@@ -76,9 +76,11 @@ def margin(value, row):
 
 
 def corner_figures(values, config, names):
-    """Per-corner figures of the named rows from the values that signoff wrote, with their margins."""
+    """Per-corner figures of the named rows from the values that signoff wrote, with their margins.
+
+    Where a row has several figures at one corner (the levels of a hold, say), the one nearest its limit is kept."""
     rows = limits(config)
-    found = []
+    worst = {}
     with open(values, newline="") as handle:
         for record in csv.DictReader(handle):
             if record["row"] not in names or record["netlist"] != "schematic":
@@ -86,11 +88,14 @@ def corner_figures(values, config, names):
             if record["row"] not in rows:
                 raise ValueError(f"{values} holds the row {record['row']}, which {config} does not define")
             value = float(record["value"])
-            found.append((record["row"], record["where"], f"{value:.4g}", record["unit"],
-                          f"{margin(value, rows[record['row']]):.3g}"))
-    missing = [name for name in names if name not in {row for row, *_ in found}]
+            key = (record["row"], record["where"])
+            found = (margin(value, rows[record["row"]]), value, record["unit"])
+            if key not in worst or found[0] < worst[key][0]:
+                worst[key] = found
+    missing = [name for name in names if name not in {row for row, _ in worst}]
     if missing:
         raise ValueError(f"{values} holds no figure of {', '.join(missing)}")
+    found = [(row, where, f"{value:.4g}", unit, f"{least:.3g}") for (row, where), (least, value, unit) in worst.items()]
     return table(("Row", "Corner", "Figure", "Unit", "Margin"), found)
 
 
@@ -132,7 +137,8 @@ def write(kit, out):
     Path(out).write_text("\n".join(parts))
 
 
-ROWS = ("trip_fall", "hysteresis", "iq", "delay", "startup_vref", "startup_settle")
+ROWS = ("trip_fall", "hysteresis", "iq", "delay", "release_delay", "hold_low", "ramp_release", "ramp_low",
+        "startup_vref", "startup_settle", "drift")
 
 
 def write_corners(kit, values, config, out):
