@@ -30,6 +30,20 @@ def mos(tech, role, name, drain, gate, source, bulk, width, length):
             f"w={_size(tech, width)} l={_size(tech, length / stack)}" for index in range(stack)]
 
 
+class Units:
+    """Equal transistors of one role and size, numbered M1, M2 and so on in the order they are added."""
+
+    def __init__(self, tech, role, width, length, bulk):
+        self.tech, self.role, self.width, self.length, self.bulk = tech, role, width, length, bulk
+        self.lines = []
+        self.count = 0
+
+    def add(self, drain, gate, source):
+        self.count += 1
+        self.lines.extend(mos(self.tech, self.role, f"M{self.count}", drain, gate, source, self.bulk,
+                              self.width, self.length))
+
+
 def resistor(tech, name, first, second, body, width, length):
     return [f"x{name} {first} {second} {body} {tech.role('resistor').model} "
             f"w={_size(tech, width)} l={_size(tech, length)}"]

@@ -8,20 +8,14 @@ def build(tech, name, role, width, length, fingers, dummies=1):
     ports = ["DA", "DB", "GA", "GB", "S", "B"]
     order = ("A", "B", "B", "A")
     sides = [order[index % 4] for index in range(2 * fingers)]
-    lines, count = [], 0
-
-    def unit(drain, gate, source):
-        nonlocal count
-        count += 1
-        lines.extend(netlist.mos(tech, role, f"M{count}", drain, gate, source, "B", width, length))
-
+    devices = netlist.Units(tech, role, width, length, "B")
     for _ in range(dummies):
-        unit("B", "B", "B")
+        devices.add("B", "B", "B")
     for side in sides:
-        unit(f"D{side}", f"G{side}", "S")
+        devices.add(f"D{side}", f"G{side}", "S")
     for _ in range(dummies):
-        unit("B", "B", "B")
-    text = netlist.render("primitive.spice.j2", name=name, ports=ports, lines=lines,
+        devices.add("B", "B", "B")
+    text = netlist.render("primitive.spice.j2", name=name, ports=ports, lines=devices.lines,
                           description=f"{role} pair of {fingers} {width:g}/{length:g} units a side, ABBA",
                           generator="mound.primitives.abba_pair")
     return ports, text

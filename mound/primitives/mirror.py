@@ -8,23 +8,17 @@ def build(tech, name, role, width, length, reference, outputs, dummies=1):
     `dummies` units at each end have every terminal on S, so they carry no current."""
     outputs = list(outputs)
     ports = ["IN"] + [f"OUT{index + 1}" for index in range(len(outputs))] + ["S", "B"]
-    lines, count = [], 0
-
-    def unit(drain, gate, source):
-        nonlocal count
-        count += 1
-        lines.extend(netlist.mos(tech, role, f"M{count}", drain, gate, source, "B", width, length))
-
+    devices = netlist.Units(tech, role, width, length, "B")
     for _ in range(dummies):
-        unit("S", "S", "S")
+        devices.add("S", "S", "S")
     for _ in range(reference):
-        unit("IN", "IN", "S")
+        devices.add("IN", "IN", "S")
     for index, units in enumerate(outputs):
         for _ in range(units):
-            unit(f"OUT{index + 1}", "IN", "S")
+            devices.add(f"OUT{index + 1}", "IN", "S")
     for _ in range(dummies):
-        unit("S", "S", "S")
-    text = netlist.render("primitive.spice.j2", name=name, ports=ports, lines=lines,
+        devices.add("S", "S", "S")
+    text = netlist.render("primitive.spice.j2", name=name, ports=ports, lines=devices.lines,
                           description=f"{role} mirror {reference}:{':'.join(map(str, outputs))} of {width:g}/{length:g} units",
                           generator="mound.primitives.mirror")
     return ports, text
