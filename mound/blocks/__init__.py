@@ -52,7 +52,7 @@ def _subcircuit(tech, block, instance):
         return mos_capacitor.build(tech, name, **params)
     if instance.primitive == "bipolar_array":
         text = bipolar_array.netlist(tech, name=name, **params)
-        return list(bipolar_array.PORTS), text
+        return list(bipolar_array.ports(tech)), text
     raise ValueError(f"instance {instance.name} of {block.name} is of no known primitive: {instance.primitive!r}")
 
 

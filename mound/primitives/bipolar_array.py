@@ -9,6 +9,16 @@ from mound.netlist import render
 from mound.primitives import guard_ring
 
 PORTS = ("E1", "E2", "B", "C", "VDD")
+
+# The array's ports for each kind of unit, and what each port is to a core that uses the array as two diodes to a
+# common node: the diode node of Q1 and that of Q2, the common node, and the supply. A SKY130 pnp is a diode from its
+# emitter to its base and collector (the substrate). An SG13G2 npn whose collector is tied to its base is a diode from
+# collector to emitter, with its substrate terminal BN beside the emitter. Dummies sit with every terminal on the
+# common node, so they carry no current.
+DIODE_PORTS = {
+    "pnp": {"E1": "q1", "E2": "q2", "B": "common", "C": "common", "VDD": "supply"},
+    "npn": {"C1": "q1", "C2": "q2", "E": "common", "BN": "common"},
+}
 STRAP = 0.32
 
 
@@ -67,12 +77,52 @@ def place(tech, tiles, centre, ratio=8):
     return units, columns, rows, pitch
 
 
+def kind(tech):
+    """npn where the kit's bipolar unit runs with its collector tied to its base, pnp otherwise."""
+    return "npn" if "collector_tied_to" in tech.role("bipolar").params else "pnp"
+
+
+def ports(tech):
+    return tuple(DIODE_PORTS[kind(tech)])
+
+
+def diode_pins(tech, q1, q2, common, supply):
+    """The net on each port of the array, for a core that needs Q1 as a diode from q1 to common and Q2 from q2."""
+    nets = {"q1": q1, "q2": q2, "common": common, "supply": supply}
+    return {port: nets[meaning] for port, meaning in DIODE_PORTS[kind(tech)].items()}
+
+
 def netlist(tech, tiles=(1, 1), ratio=8, name="bipolar_array"):
     """The array's netlist alone, in the order that the layout places its units."""
     grid, _columns, _rows = roles(tiles, ratio)
     units = [Unit(role, column, row, 0.0, 0.0) for (column, row), role in sorted(grid.items(), key=lambda item: (item[0][1], item[0][0]))]
-    return render("bipolar_array.spice.j2", name=name, tiles=tiles[0] * tiles[1], ports=PORTS,
-                  model=tech.device("pnp_05v5").model, units=_instances(units))
+    device = tech.role("bipolar")
+    if kind(tech) == "npn":
+        found, params = _npn_instances(units), _npn_params(tech, device)
+    else:
+        found, params = _instances(units), ""
+    return render("bipolar_array.spice.j2", name=name, tiles=tiles[0] * tiles[1], ports=ports(tech),
+                  model=device.model, params=params, units=found)
+
+
+def _npn_params(tech, device):
+    """One emitter of the kit's smallest size, as the sizing swept it, written as the kit's LVS netlist writes it."""
+    width, length = device.params["emitter"]
+    nx = device.params["nx"][0]
+    heating = "" if device.params.get("self_heating", True) else " selft=0"
+    return f" Nx={nx} le={length:g}{tech.size_suffix} we={width:g}{tech.size_suffix}{heating}"
+
+
+def _npn_instances(units):
+    """Pins c b e bn of each unit: Q1 and Q2 with the collector on the base, dummies with every pin on E."""
+    counts = {}
+    found = []
+    for unit in units:
+        prefix = {"q1": "XQ1", "q2": "XQ2", "dummy": "XD"}[unit.role]
+        counts[prefix] = counts.get(prefix, 0) + 1
+        node = {"q1": "C1", "q2": "C2", "dummy": "E"}[unit.role]
+        found.append({"instance": f"{prefix}_{counts[prefix]}", "pins": (node, node, "E", "BN")})
+    return found
 
 
 def build(tech, tiles=(1, 1), name="bipolar_array", ratio=8):
@@ -140,7 +190,7 @@ def _instances(units):
     for unit in units:
         prefix = {"q1": "XQ1", "q2": "XQ2", "dummy": "XD"}[unit.role]
         counts[prefix] = counts.get(prefix, 0) + 1
-        found.append({"instance": f"{prefix}_{counts[prefix]}", "c": "C", "b": "B", "e": unit.emitter_net})
+        found.append({"instance": f"{prefix}_{counts[prefix]}", "pins": ("C", "B", unit.emitter_net)})
     return found
 
 

@@ -165,9 +165,13 @@ DEVICES = {
                      "tc1": -2300e-6, "tc2": 2.1e-6, "width_offset": -0.04, "end_ohm_um": 80.0}),
     # LVS finds the transistor only inside a closed psd activ ring, because its marker is trans within
     # the holes of the substrate tie. The monitor runs it as a diode with the collector tied to the base.
+    # self_heating False writes selft=0 on every instance: the monitor's units carry 12.5 nA at most, which heats
+    # them by well under 1 mK, and the model's thermal node stalls ngspice's transient runs (the VBIC temperature
+    # limiter receives NaN, then timestep too small). LVS reads only Nx, le, we and m of an npn13G2.
     "npn13G2": Device("npn13G2", ("trans", "emwind", "activ", "activ_mask", "nsd_block", "psd"),
                       {"pins": ("c", "b", "e", "bn"), "emitter": (0.07, 0.90), "nx": (1, 10),
-                       "emitter_layers": ("emwind", "activ_mask", "nsd_block"), "collector_tied_to": "b"}),
+                       "emitter_layers": ("emwind", "activ_mask", "nsd_block"), "collector_tied_to": "b",
+                       "self_heating": False}),
 }
 
 # conductors joined by the cut between them, lowest first
@@ -205,4 +209,7 @@ TECH = Tech(
     pins=PINS,
     roles={"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "resistor": "rhigh", "bipolar": "npn13G2"},
     size_suffix="u",
+    # the kit's PCells draw hv MOS channels of 10 um at most (its PSP models are global, not binned), so longer
+    # channels are stacks
+    longest_channel=10.0,
 )
