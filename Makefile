@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-KITS := sky130
+KITS := sky130 sg13g2
 CONFIGS := prims_sky130 prims_sg13g2 bor33_sky130 bor33_sg13g2
 GDS := build/sky130/gds
 

@@ -12,6 +12,11 @@ CELLS = {
         "guard_ring": lambda tech: testcells.guard_ring_cell(tech),
         "bor33": lambda tech: (None, render(tech, bor33.describe(tech.name))),
     },
+    # netlists only until the SG13G2 adapter draws the layouts
+    "sg13g2": {
+        "bipolar_array": lambda tech: (None, bipolar_array.netlist(tech)),
+        "bor33": lambda tech: (None, render(tech, bor33.describe(tech.name))),
+    },
 }
 
 
