@@ -1,5 +1,7 @@
 from mound import sizing
+from mound import tech as kits
 from mound.blocks import Block, Instance
+from mound.primitives import bipolar_array
 
 PORTS = ("VDD", "VSS", "RESET_N")
 
@@ -25,6 +27,30 @@ SIZES = {
         "release_source": (1, 14),
         "release_reset": (1, 1), "release_hold": (2, 8),
         "release_cap": (20, 18, 1),
+        "trigger": (1, 2, 1),
+        "trigger_cap": (4, 4, 1),
+        "output": (4, 2, 0.5),
+    },
+    "sg13g2": {
+        "pmos_unit": (2, 4),
+        "out_units": 8, "tail_units": 1, "copy_units": 4,
+        "pg_cap": (4, 10, 1),
+        "pair": (10, 40, 2),
+        "load": (10, 30),
+        "o1_cap": (10, 10, 12),
+        "bias_unit": (4, 10),
+        "sense_units": 6,
+        "pullup": (0.3, 200),
+        "startup_diode": (2, 8), "startup_sink": (2, 8), "startup_source": (2, 8), "kick": (0.42, 2),
+        "comparator_pair": (10, 4, 2),
+        "comparator_load": (4, 16),
+        "second_stage": (2, 4),
+        "switch": (2, 0.5),
+        "logic": (0.42, 0.84, 1),
+        "schmitt_feedback": (0.42, 0.42, 0.5),
+        "release_source": (1, 16),
+        "release_reset": (1, 1), "release_hold": (2, 8),
+        "release_cap": (10, 10, 1),
         "trigger": (1, 2, 1),
         "trigger_cap": (4, 4, 1),
         "output": (4, 2, 0.5),
@@ -69,7 +95,7 @@ def describe(kit, data=None):
     instances = [
         # bandgap core
         Instance("bipolar", "bipolar_array", {"tiles": (columns, rows), "ratio": 8},
-                 {"E1": "X", "E2": "E2", "B": "VSS", "C": "VSS", "VDD": "VDD"}),
+                 bipolar_array.diode_pins(kits.get(kit), q1="X", q2="E2", common="VSS", supply="VDD")),
         Instance("core_resistors", "resistor_array",
                  {"width": unit["width"], "length": unit["length"],
                   "resistors": [("R2X", data["r2_units"], 1), ("R2Y", data["r2_units"], 1),
