@@ -28,11 +28,13 @@ sizing: $(VENV)/installed
 	$(PY) -m mound.sizing --data mound/sizing/data --doc doc/sizing.rst
 
 # device table and operating point of bor33 for doc/bor33.rst
-# the corner table reads the figures of the last signoff run of bor33_sky130
+# the corner tables read the figures of the last signoff runs of bor33 on each kit
 bor33-doc: $(VENV)/installed
 	$(PY) -m mound.blocks.report sky130 --out doc/bor33_sky130.rst
 	$(PY) -m mound.blocks.report sky130 --values build/signoff/bor33_sky130/spec/values.csv \
 	  --config signoff/bor33_sky130.toml --out doc/bor33_sky130_corners.rst
+	$(PY) -m mound.blocks.report sg13g2 --values build/signoff/bor33_sg13g2/spec/values.csv \
+	  --config signoff/bor33_sg13g2.toml --out doc/bor33_sg13g2_corners.rst
 
 # charge kick of the hysteresis switch at TAP at three corners; a run of its own, outside make check
 kick: $(VENV)/installed

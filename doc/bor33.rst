@@ -7,7 +7,8 @@ once in ``mound/blocks/bor33.py`` as instances of primitives and devices with
 the nets between them, and the same description renders the netlist on each
 kit. The sizes come from the sizing data of the kit (``doc/sizing.rst``) and
 from the table of sizes in the description. This page describes the SKY130
-block, which is signed off on its schematic. Its layout is not drawn yet.
+block first, which is met on its schematic in every row, and then the SG13G2
+block. Neither layout is drawn yet.
 
 Ports
 -----
@@ -270,3 +271,40 @@ the 5 µs limit. The root sum of squares of the lines is 15.4 mV against
 12.1 mV for the whole. Each σ of 40 samples carries about 11 % of sampling
 error, and lines that are independent in the model are not uncorrelated in 40
 samples.
+
+
+bor33 on SG13G2
+---------------
+
+The same description renders the block on SG13G2 with sg13_hv_nmos,
+sg13_hv_pmos, rhigh and npn13G2. The kit's table marks its bipolar unit as run
+with the collector tied to the base, and the bipolar array then writes each
+unit as a diode from collector to emitter, with the ports C1, C2, E and BN in
+place of the pnp array's E1, E2, B, C and VDD. The core is 24 tiles (6 by 4),
+as the mismatch budget of the sizing report asks, and channels longer than
+10 µm are stacked. A1 has a PMOS pair of four 10/40 units a side, for the
+trip σ, and the sizes of every device are in the table SIZES of the
+description.
+
+The kit's models need tighter transient control than SKY130's. The
+configuration sets ``abstol=1e-14``, because the bipolar units run at
+nanoamperes, and ``chgtol=1e-16 trtol=1``, without which about one run in
+three stalls with a time step too small where the Schmitt trigger regenerates
+or the core closes its loop. A trip run then takes about 49 s on one core
+against 5 s on SKY130.
+
+.. include:: bor33_sg13g2_corners.rst
+
+The 40-sample trip σ is 22.5 mV against the 25 mV allowed, above the 17.6 mV
+of the sizing report's budget. The start-up settles in 107.7 µs at ss and
+-40 °C, over the project's limit of 100 µs, and the row stays open. The ramp,
+hold, release and drift benches are not run on SG13G2, because their runs
+would take the CI time past its limit, and the leakage bench reads SKY130
+device names. A run of ``signoff run signoff/bor33_sg13g2.toml`` with the
+three block faults showed hysteresis_short failing the hysteresis row with 1.4
+to 3.3 mV at 8 of 9 points and no_startup leaving VREF within 5 mV of 0 V,
+but a trip run of ratio_cut took over 6 minutes on one core, so the SG13G2
+faults are not in the configuration yet. The 24-tile array alone meets the
+bipolar_ratio row on its
+schematic at every corner and temperature with 1.012 to 1.041
+(``signoff/prims_sg13g2.toml``, bench ``benches/dvbe_npn.sp``).

@@ -23,7 +23,7 @@ Summary
 No.    Finding                                                      Severity  Status
 =====  ===========================================================  ========  ======================================================
 1      R2 and mirror mismatch reached the trip with a large gain    serious   SKY130 schematic: trip σ 14.5 mV over 40 samples, R2 step test in ``tests/test_bor33.py``; open on SG13G2, ``bor33_sg13g2:spec:trip_sigma``
-2      One SG13G2 tile cannot meet the trip σ row                   serious   open, ``prims_sg13g2:spec:bipolar_ratio`` and ``bor33_sg13g2:spec:trip_sigma``. The array generator takes N tiles, but the SG13G2 array and its Monte Carlo are not built.
+2      One SG13G2 tile cannot meet the trip σ row                   serious   SG13G2 schematic with 24 tiles: trip σ 22.5 mV over 40 samples, bipolar_ratio 1.012 to 1.041; the core-only Monte Carlo against 24.8/√N is not run
 3      The current budget left out the resistor tempco              serious   budget lines with their factors in the sizing report; SKY130 schematic: Iq at most 2.58 µA, 8 % below the report's 2.81 µA at ff and 125 °C; open on SG13G2
 4      The start-up held the core in its zero state                 serious   SKY130 schematic: rows startup_vref and startup_settle met, fault no_startup caught; open on SG13G2
 5      The locked power-down ramp row could not be met              serious   SKY130 schematic: ramp_release at least 2.878 V and ramp_low at most 0.077 V, stand-ins in ``make standins``; open on SG13G2

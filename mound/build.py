@@ -1,6 +1,7 @@
 import argparse
 from pathlib import Path
 
+from mound import sizing
 from mound import tech as kits
 from mound.blocks import bor33, render
 from mound.primitives import bipolar_array, testcells
@@ -14,7 +15,7 @@ CELLS = {
     },
     # netlists only until the SG13G2 adapter draws the layouts
     "sg13g2": {
-        "bipolar_array": lambda tech: (None, bipolar_array.netlist(tech)),
+        "bipolar_array": lambda tech: (None, bipolar_array.netlist(tech, sizing.load(tech.name)["arrangement"])),
         "bor33": lambda tech: (None, render(tech, bor33.describe(tech.name))),
     },
 }

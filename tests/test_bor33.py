@@ -22,16 +22,22 @@ def working(text):
     return operating.operating_point(KIT, text)
 
 
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def kit_text(request):
+    return request.param, render(tech.get(request.param), bor33.describe(request.param))
+
+
 def subckts(text):
     return dict(re.findall(r"^\.subckt (\S+) .*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL))
 
 
-# netlist structure
-def test_only_kit_devices_and_own_subcircuits(text):
-    kit = tech.get(KIT)
+# netlist structure on both kits
+def test_only_kit_devices_and_own_subcircuits(kit_text):
+    name, netlist = kit_text
+    kit = tech.get(name)
     models = {kit.role(role).model for role in ("nmos", "pmos", "resistor", "bipolar")}
-    defined = set(subckts(text))
-    for line in text.splitlines():
+    defined = set(subckts(netlist))
+    for line in netlist.splitlines():
         if not line.strip() or line.startswith(("*", ".subckt", ".ends")):
             continue
         assert line[0] in "xX", f"not a subcircuit instance: {line}"
@@ -39,24 +45,37 @@ def test_only_kit_devices_and_own_subcircuits(text):
         assert fields[-1] in models | defined, f"unknown device: {line}"
 
 
-def test_no_multiplier(text):
-    assert not re.search(r"(?i)\b(m|mult)\s*=", text)
+def test_no_multiplier(kit_text):
+    assert not re.search(r"(?i)\b(m|mult)\s*=", kit_text[1])
 
 
-def test_probe_nets_are_named(text):
-    body = subckts(text)["bor33"]
-    nets = set(body.split())
+def test_probe_nets_are_named(kit_text):
+    nets = set(subckts(kit_text[1])["bor33"].split())
     for net in ("VREF", "X", "Y", "TAP", "DECISION", "REL"):
         assert net in nets
 
 
-def test_committed_view_is_the_rendered_netlist(text):
-    assert (ROOT / "views" / KIT / "bor33.spice").read_text() == text
+def test_committed_view_is_the_rendered_netlist(kit_text):
+    name, netlist = kit_text
+    assert (ROOT / "views" / name / "bor33.spice").read_text() == netlist
 
 
-def test_long_channels_are_stacked(text):
-    lengths = [float(length) for length in re.findall(r"g5v0d10v5 .*\bl=([\d.]+)", text)]
-    assert lengths and max(lengths) <= tech.get(KIT).longest_channel
+def test_long_channels_are_stacked(kit_text):
+    name, netlist = kit_text
+    kit = tech.get(name)
+    models = "|".join(kit.role(role).model for role in ("nmos", "pmos"))
+    lengths = [float(length) for length in re.findall(rf"(?:{models}) .*\bl=([\d.]+)", netlist)]
+    assert lengths and max(lengths) <= kit.longest_channel
+
+
+def test_one_description_for_both_kits():
+    names = [[instance.name for instance in bor33.describe(kit).instances] for kit in ("sky130", "sg13g2")]
+    assert names[0] == names[1]
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(ValueError, match="nokit"):
+        bor33.describe("nokit")
 
 
 # hand values at tt, 27 C
@@ -153,7 +172,7 @@ def test_scaling_a_missing_resistor_fails(text):
 def test_unknown_corner_and_kit_fail(text):
     with pytest.raises(ValueError, match="no corner"):
         operating.corner("sf")
-    with pytest.raises(ngspice.SimulationError, match="nokit"):
+    with pytest.raises(tech.UnknownKit, match="nokit"):
         operating.operating_point("nokit", text)
 
 

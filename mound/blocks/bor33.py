@@ -83,6 +83,8 @@ def schmitt(name, given, out, size, feedback):
 
 
 def describe(kit, data=None):
+    if kit not in SIZES:
+        raise ValueError(f"bor33 has no sizes for the kit {kit!r}, only for {', '.join(SIZES)}")
     size = SIZES[kit]
     data = data or sizing.load(kit)
     unit = data["core_unit"]

@@ -3,7 +3,7 @@ import tempfile
 import types
 from pathlib import Path
 
-from mound.sizing import ngspice
+from mound.sizing import kits, ngspice
 
 # budget lines of the current budget and the pins of the block whose current each one is
 SENSED = {
@@ -16,7 +16,7 @@ SENSED = {
 REFERENCE = "A1 output stage (reference of the PG mirror)"
 REST = "Release current, Schmitt trigger, output and start-up"
 PROBES = ("vref", "x", "y", "tap", "pg", "decision")
-CORNERS = {"tt": ("tt", "typical"), "ss": ("ss", "high"), "ff": ("ff", "low")}
+CORNERS = ("tt", "ss", "ff")
 
 
 def subckt_ports(text, name):
@@ -60,11 +60,12 @@ def _body(text, name):
     return match[0], match.start()
 
 
-def corner(name):
+def corner(name, kit="sky130"):
+    """The process and resistor corner of a kit's corner name (tt, ss or ff), as the model decks name them."""
     if name not in CORNERS:
         raise ValueError(f"no corner {name!r}; known are {', '.join(CORNERS)}")
-    process, resistance = CORNERS[name]
-    return types.SimpleNamespace(process=process, res=resistance)
+    found = kits.get(kit).corners[name]
+    return types.SimpleNamespace(process=found.process, res=found.res)
 
 
 def operating_point(kit, text, corner_name="tt", temperature=27, vdd=3.3, folder=None, start=None):
@@ -130,5 +131,5 @@ def run(kit, text, body, corner_name="tt", temperature=27, folder=None, title="b
         where.mkdir(parents=True, exist_ok=True)
         (where / "block.spice").write_text(text)
         return ngspice.run(kit, "block_run.sp.j2", folder=where, title=title, mismatch=seed is not None, seed=seed,
-                           corner=corner(corner_name), temperature=temperature,
+                           corner=corner(corner_name, kit), temperature=temperature,
                            netlist=str((where / "block.spice").resolve()), body=body)

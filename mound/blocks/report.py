@@ -139,6 +139,9 @@ def write(kit, out):
 
 ROWS = ("trip_fall", "hysteresis", "iq", "delay", "release_delay", "hold_low", "ramp_release", "ramp_low",
         "startup_vref", "startup_settle", "drift")
+# rows whose benches each kit's configuration runs
+KIT_ROWS = {"sky130": ROWS,
+            "sg13g2": ("trip_fall", "hysteresis", "iq", "delay", "npn_vce", "startup_vref", "startup_settle")}
 
 
 def write_corners(kit, values, config, out):
@@ -149,7 +152,7 @@ def write_corners(kit, values, config, out):
         f"Figures of ``signoff run {config}`` on the schematic, written {stamp:%Y-%m-%d %H:%M UTC}. The margin is",
         "the distance to the nearer limit of the row.",
         "",
-        corner_figures(values, config, ROWS),
+        corner_figures(values, config, KIT_ROWS[kit]),
         "",
     ]
     Path(out).write_text("\n".join(parts))
