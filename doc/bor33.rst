@@ -296,7 +296,20 @@ against 5 s on SKY130.
 .. include:: bor33_sg13g2_corners.rst
 
 The 40-sample trip σ is 22.5 mV against the 25 mV allowed, above the 17.6 mV
-of the sizing report's budget. The start-up settles in 107.7 µs at ss and
+of the sizing report's budget. The first sizes of A1 (two 10/40 units a side)
+gave 34.8 mV, because A1's offset was 0.59 mV against the 0.27 mV planned.
+
+A Monte Carlo of the core alone (the 24-tile array and the core resistors
+around an ideal amplifier that holds X = Y, a run of the project's own outside
+CI) gives a VREF σ of 6.57 mV over 40 samples with the bipolar mismatch alone,
+6.62 mV with the resistors' mismatch too, and 5.94 mV over 200 samples. The
+design review's 24.8/√24 = 5.06 mV is missed by 30 % on 40 samples and 17 %
+on 200, against a window of 20 %. A hand estimate with R2/R1 = 8.67 gives
+5.37 mV. The deck of this run is not yet in the repository. At tt and 27 °C
+the block draws 2.20 µA against the 1.9 µA of the budget, mostly through the
+PTAT copy of four units that the comparator needs for its speed, and VREF
+overshoots to 1.3 to 1.5 V during start-up, which can flip the comparator once
+while RESET_N is still held low. The start-up settles in 107.7 µs at ss and
 -40 °C, over the project's limit of 100 µs, and the row stays open. The ramp,
 hold, release and drift benches are not run on SG13G2, because their runs
 would take the CI time past its limit, and the leakage bench reads SKY130
