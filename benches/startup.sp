@@ -7,7 +7,7 @@ crst rst 0 1p
 .control
 * the kit's poly resistor turns negative far beyond its rated voltage, and a long time step can land the
 * solver there, so the run is repeated with a shorter largest step while Y is out of range
-foreach step 20n 10n 5n
+foreach step 500n 100n 20n
   tran 20n 200u 0 $step
   meas tran m_ymax max v(xdut.y)
   if m_ymax le 3.6

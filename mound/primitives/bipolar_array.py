@@ -98,9 +98,9 @@ def netlist(tech, tiles=(1, 1), ratio=8, name="bipolar_array"):
     units = [Unit(role, column, row, 0.0, 0.0) for (column, row), role in sorted(grid.items(), key=lambda item: (item[0][1], item[0][0]))]
     device = tech.role("bipolar")
     if kind(tech) == "npn":
-        found, params = _npn_instances(units), _npn_params(tech, device)
+        found, params = _instances(units, _npn_pins), _npn_params(tech, device)
     else:
-        found, params = _instances(units), ""
+        found, params = _instances(units, _pnp_pins), ""
     return render("bipolar_array.spice.j2", name=name, tiles=tiles[0] * tiles[1], ports=ports(tech),
                   model=device.model, params=params, units=found)
 
@@ -113,16 +113,14 @@ def _npn_params(tech, device):
     return f" Nx={nx} le={length:g}{tech.size_suffix} we={width:g}{tech.size_suffix}{heating}"
 
 
-def _npn_instances(units):
-    """Pins c b e bn of each unit: Q1 and Q2 with the collector on the base, dummies with every pin on E."""
-    counts = {}
-    found = []
-    for unit in units:
-        prefix = {"q1": "XQ1", "q2": "XQ2", "dummy": "XD"}[unit.role]
-        counts[prefix] = counts.get(prefix, 0) + 1
-        node = {"q1": "C1", "q2": "C2", "dummy": "E"}[unit.role]
-        found.append({"instance": f"{prefix}_{counts[prefix]}", "pins": (node, node, "E", "BN")})
-    return found
+def _npn_pins(unit):
+    """c b e bn: Q1 and Q2 with the collector on the base, dummies with every pin on E."""
+    node = {"q1": "C1", "q2": "C2", "dummy": "E"}[unit.role]
+    return (node, node, "E", "BN")
+
+
+def _pnp_pins(unit):
+    return ("C", "B", unit.emitter_net)
 
 
 def build(tech, tiles=(1, 1), name="bipolar_array", ratio=8):
@@ -184,13 +182,13 @@ def build(tech, tiles=(1, 1), name="bipolar_array", ratio=8):
     return canvas, text, units, pins
 
 
-def _instances(units):
+def _instances(units, pins):
     counts = {}
     found = []
     for unit in units:
         prefix = {"q1": "XQ1", "q2": "XQ2", "dummy": "XD"}[unit.role]
         counts[prefix] = counts.get(prefix, 0) + 1
-        found.append({"instance": f"{prefix}_{counts[prefix]}", "pins": ("C", "B", unit.emitter_net)})
+        found.append({"instance": f"{prefix}_{counts[prefix]}", "pins": pins(unit)})
     return found
 
 
