@@ -7,8 +7,14 @@ xdut vdd 0 rst bor33
 vdd vdd 0 pwl(0 0 10u 3.3)
 
 .control
-save all @m.xdut.xrelease_source.msky130_fd_pr__pfet_g5v0d10v5[id]
-* the kit's poly resistor turns negative far beyond its rated voltage, and a long time step can land the
+* the device currents are named in variables by the kit's benches/leakage_KIT.inc, which the configuration
+* includes, because their instance paths and parameters differ between the kits
+if $?leakage_charge eq 0
+  echo "Error: no leakage_* probe variables are set, so the configuration includes no benches/leakage_KIT.inc"
+  quit
+end
+save all $leakage_charge
+* SKY130's poly resistor turns negative far beyond its rated voltage, and a long time step can land the
 * solver there, so the run is repeated with a shorter largest step while Y is out of range
 foreach step 2u 1u 0.5u
   tran 0.1u 500u 0 $step
@@ -19,7 +25,7 @@ foreach step 2u 1u 0.5u
 end
 
 * charging current of the release capacitor halfway through the delay
-let charge_vector = @m.xdut.xrelease_source.msky130_fd_pr__pfet_g5v0d10v5[id]
+let charge_vector = $leakage_charge
 meas tran m_charge find charge_vector when v(xdut.rel)=1.65 rise=1
 let charge = abs(m_charge)
 
@@ -32,23 +38,23 @@ end
 let supply = abs(i(vdd)[last])
 
 * channel currents of the off devices
-* the drain and source junctions are left out because at this corner they carry no more than gmin times
-* their reverse bias
-let sink = abs(@m.xdut.xstartup_sink.msky130_fd_pr__nfet_g5v0d10v5[id])
-let source = abs(@m.xdut.xstartup_source.msky130_fd_pr__nfet_g5v0d10v5[id])
-let switch = abs(@m.xdut.xswitch.msky130_fd_pr__nfet_g5v0d10v5[id])
-let reset = abs(@m.xdut.xrelease_reset.msky130_fd_pr__nfet_g5v0d10v5[id])
-let hold = abs(@m.xdut.xrelease_hold.msky130_fd_pr__nfet_g5v0d10v5[id])
-let output = abs(@m.xdut.xoutput_n.msky130_fd_pr__nfet_g5v0d10v5[id])
+* the drain and source junctions are left out, as the rows ask. SKY130's models give them no more than gmin
+* times their reverse bias, and SG13G2's give them a small reverse current of their own
+let sink = abs($leakage_sink)
+let source = abs($leakage_source)
+let switch = abs($leakage_switch)
+let reset = abs($leakage_reset)
+let hold = abs($leakage_hold)
+let output = abs($leakage_output)
 
 * branches they disturb
-let pg_branch = abs(@m.xdut.xa1_second_1.msky130_fd_pr__nfet_g5v0d10v5[id])
-let o1_branch = abs(@m.xdut.xa1_load_out_1.msky130_fd_pr__nfet_g5v0d10v5[id])
-let o1_injected = abs(@m.xdut.xstartup_source_out.msky130_fd_pr__pfet_g5v0d10v5[id])
-let divider = abs(@r.xdut.xdivider.xr3.rend1[i])
+let pg_branch = abs($leakage_pg_branch)
+let o1_branch = abs($leakage_o1_branch)
+let o1_injected = abs($leakage_o1_injected)
+let divider = abs($leakage_divider)
 
 * the kick carries the copied core current that holds SU low, so it is on in normal operation
-let kick = abs(@m.xdut.xstartup_kick.msky130_fd_pr__nfet_g5v0d10v5[id])
+let kick = abs($leakage_kick)
 
 let sink_share = 100 * sink / pg_branch
 let source_share = 100 * o1_injected / o1_branch

@@ -172,20 +172,44 @@ RESET_N released and gives each as a share of the branch it disturbs. Each
 share is held to 1 %, which moves a copied current or the release delay by
 about 1 %, and the sum to the 1.0 µA that the current budget keeps for leakage.
 
-==================  ===========  =======  ==============================================
-Row                 Figure       Limit    Branch disturbed
-==================  ===========  =======  ==============================================
-leakage_startup     0.012 %      1 %      A1 second stage (PG) and A1 load (O1)
-leakage_switch      3.3e-13 %    1 %      divider current
-leakage_release     0.32 %       1 %      release charging current
-leakage_total       0.0019 µA    1.0 µA   leakage line of the current budget
-==================  ===========  =======  ==============================================
+The bench is one deck for both kits. The instance paths and current
+parameters of the devices differ between the kits, so each configuration
+includes a file of its own (``benches/leakage_sky130.inc`` and
+``benches/leakage_sg13g2.inc``) whose control section sets an ngspice variable
+for every current that the bench reads, and the bench substitutes the
+variable where it reads the current (for example ``$leakage_hold``). On SG13G2 the bench reads ``ids`` of the PSP 103 devices
+and ``ibody`` of the rhigh strip. Of the two stacked segments of
+release_source it reads the one whose drain is REL, which differs from the
+other by 0.05 %.
 
-The ngspice models give the junctions only gmin times their reverse bias at
-125 °C, so the figures are channel currents. ``tests/test_leakage_hand.py``
-compares the channel current of release_hold (2/8, gate at 29 mV, drain at
-3.3 V) at ff and 125 °C, 0.99 pA in ngspice, with a hand evaluation of the
-BSIM4 weak-inversion current from the kit's model card, 1.46 pA.
+==================  ===========  ===========  =======  ==============================================
+Row                 SKY130       SG13G2       Limit    Branch disturbed
+==================  ===========  ===========  =======  ==============================================
+leakage_startup     0.012 %      0.017 %      1 %      A1 second stage (PG) and A1 load (O1)
+leakage_switch      3.3e-13 %    3.7e-17 %    1 %      divider current
+leakage_release     0.32 %       0.17 %       1 %      release charging current
+leakage_total       0.0019 µA    0.00030 µA   1.0 µA   leakage line of the current budget
+==================  ===========  ===========  =======  ==============================================
+
+The SG13G2 figures come from ``signoff sim signoff/bor33_sg13g2.toml leakage
+--schematic --corner ff_hot``, a run of 7 s on one core. On both kits most of
+the total is the output pull-down, 1.82 of 1.89 nA on SKY130 and 0.24 of
+0.30 nA on SG13G2. The total on SG13G2 is printed far below 1 µA, so the
+bench lists ``total_ua`` in ``as_printed``.
+
+The ngspice models of SKY130 give the junctions only gmin times their reverse
+bias at 125 °C, so the figures are channel currents. PSP 103 gives the
+junctions of SG13G2 a reverse current of their own and adds an avalanche
+current at the drain. Over the six off devices these come to 0.013 nA, about
+4 % of their channel current, and the rows leave them out as on SKY130.
+
+``tests/test_leakage_hand.py`` compares the channel current of release_hold
+(2/8, gate at 29 mV, drain at 3.3 V) at ff and 125 °C, 0.99 pA in ngspice,
+with a hand evaluation of the BSIM4 weak-inversion current from the kit's
+model card, 1.46 pA. On SG13G2 the bench reads 14.77 pA for the same device
+(gate at SU, 13.9 mV, drain at 3.30 V). The test runs the device alone at that
+bias, where its source pin carries 14.77 pA, and its drain pin 15.22 pA with
+the drain junction and the avalanche current.
 
 Switch kick
 -----------
@@ -312,11 +336,10 @@ overshoots to 1.3 to 1.5 V during start-up, which can flip the comparator once
 while RESET_N is still held low. The start-up settles in 107.7 µs at ss and
 -40 °C, over the project's limit of 100 µs, and the row stays open. The ramp,
 hold, release and drift benches are not run on SG13G2, because their runs
-would take the CI time past its limit, and the leakage bench reads SKY130
-device names. A run of ``signoff run signoff/bor33_sg13g2.toml`` with the
-three block faults showed hysteresis_short failing the hysteresis row with 1.4
-to 3.3 mV at 8 of 9 points and no_startup leaving VREF within 5 mV of 0 V,
-but a trip run of ratio_cut took over 6 minutes on one core, so the SG13G2
+would take the CI time past its limit. A run of ``signoff run
+signoff/bor33_sg13g2.toml`` with the three block faults showed
+hysteresis_short failing the hysteresis row with 1.4 to 3.3 mV at 8 of 9
+points and no_startup leaving VREF within 5 mV of 0 V, but a trip run of ratio_cut took over 6 minutes on one core, so the SG13G2
 faults are not in the configuration yet. The 24-tile array alone meets the
 bipolar_ratio row on its
 schematic at every corner and temperature with 1.012 to 1.041

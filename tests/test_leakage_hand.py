@@ -90,3 +90,29 @@ def test_a_size_of_no_bin_or_a_missing_corner_fails():
         card(text, "nhv_model", 2e-6, 1e-3)
     with pytest.raises(ValueError, match="sets no"):
         corner_shift("* nothing here\n", "sw_vth0_sky130_fd_pr__nfet_g5v0d10v5")
+
+
+# release_hold in the SG13G2 leakage bench at ff and 125 C: gate at SU, drain at REL, and the channel current
+# that the bench reads from the device's ids (hold_na = 0.014771)
+SG13G2_VGS, SG13G2_VDS, SG13G2_BENCH = 0.013921, 3.2998, 14.77e-12
+
+
+def alone_sg13g2():
+    """release_hold alone at the bench's bias: the current of its source pin and the model's own ids.
+
+    The bulk is tied apart from the source, so the drain junction and the avalanche current return through the bulk
+    and the source pin carries the channel current alone."""
+    body = "\n".join([
+        f"xm d g s 0 sg13_hv_nmos w={WIDTH * 1e6:g}u l={LENGTH * 1e6:g}u",
+        f"vd d 0 {SG13G2_VDS}", f"vg g 0 {SG13G2_VGS}", "vs s 0 0",
+        ".control", "save all @n.xm.nsg13_hv_nmos[ids]", "op",
+        "let pin = abs(i(vs))", "let channel = abs(@n.xm.nsg13_hv_nmos[ids])",
+        "echo point 0", "print pin channel", ".endc"])
+    log = operating.run("sg13g2", "", body, "ff", CELSIUS, title="off-state current of release_hold alone")
+    return ngspice.points(log, ["pin", "channel"])[0]
+
+
+def test_sg13g2_release_hold_leakage_matches_the_device_alone():
+    found = alone_sg13g2()
+    assert 0.8 < found["pin"] / SG13G2_BENCH < 1.25
+    assert found["channel"] == pytest.approx(found["pin"], rel=0.01)
