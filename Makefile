@@ -5,7 +5,7 @@ KITS := sky130 sg13g2
 CONFIGS := prims_sky130 prims_sg13g2 bor33_sky130 bor33_sg13g2
 GDS := build/sky130/gds
 
-.PHONY: all gds views sizing bor33-doc kick mismatch standins layout-checks test signoff pending check clean
+.PHONY: all gds views sizing bor33-doc kick mismatch core-mc standins layout-checks test signoff pending check clean
 
 all: gds
 
@@ -45,6 +45,10 @@ kick: $(VENV)/installed
 # trip sigma from each line of the mismatch budget alone, about 20 minutes on two cores
 mismatch: gds
 	$(PY) -m mound.blocks.mismatch sky130 --workers 2
+
+# VREF sigma of the SG13G2 core alone around an ideal amplifier, seeds 1 to 40, about 20 s on one core
+core-mc: $(VENV)/installed
+	$(PY) -m studies.core_mc --samples 40
 
 # the hold bench on stand-in detectors that must pass and fail
 standins:

@@ -299,15 +299,8 @@ The 40-sample trip σ is 22.5 mV against the 25 mV allowed, above the 17.6 mV
 of the sizing report's budget. The first sizes of A1 (two 10/40 units a side)
 gave 34.8 mV, because A1's offset was 0.59 mV against the 0.27 mV planned.
 
-A Monte Carlo of the core alone (the 24-tile array and the core resistors
-around an ideal amplifier that holds X = Y, a run of the project's own outside
-CI) gives a VREF σ of 6.57 mV over 40 samples with the bipolar mismatch alone,
-6.62 mV with the resistors' mismatch too, and 5.94 mV over 200 samples. The
-design review's 24.8/√24 = 5.06 mV is missed by 30 % on 40 samples and 17 %
-on 200, against a window of 20 %. A hand estimate with R2/R1 = 8.67 gives
-5.37 mV. The deck of this run is not yet in the repository. At tt and 27 °C
-the block draws 2.20 µA against the 1.9 µA of the budget, mostly through the
-PTAT copy of four units that the comparator needs for its speed, and VREF
+At tt and 27 °C the block draws 2.20 µA against the 1.9 µA of the budget,
+mostly through the PTAT copy of four units that the comparator needs for its speed, and VREF
 overshoots to 1.3 to 1.5 V during start-up, which can flip the comparator once
 while RESET_N is still held low. The start-up settles in 107.7 µs at ss and
 -40 °C, over the project's limit of 100 µs, and the row stays open. The ramp,
@@ -321,3 +314,64 @@ faults are not in the configuration yet. The 24-tile array alone meets the
 bipolar_ratio row on its
 schematic at every corner and temperature with 1.012 to 1.041
 (``signoff/prims_sg13g2.toml``, bench ``benches/dvbe_npn.sp``).
+
+Core-only Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~
+The design review asks that a 40-sample Monte Carlo of VREF with the core
+alone agree with 24.8/√24 = 5.06 mV within 20 %, that is 4.05 to 6.07 mV. The
+deck ``studies/core_mc_sg13g2.sp`` holds bor33_bipolar, bor33_core_resistors
+and their two instance lines, which ``studies/core_mc.py`` takes from
+``views/sg13g2/bor33.spice``, and an ideal amplifier in place of A1 that holds
+X = Y. The amplifier belongs to the study and not to the block. Its gain is
+swept from 1 to 10⁷ in one DC run, because a start at full gain often lands in
+the zero-current state of the core. Each sample is one ngspice run on one core
+at tt and 27 °C, with ``.option seed`` set to the sample number from 1 up. The
+kit draws the area of every npn13G2 instance from a Gaussian of σ 0.1
+(hbt_typ_mismatch), and ``--mismatch Q1`` or ``--mismatch Q2`` gives every
+other unit ``mm_ok=0``. That changes the numbers the other units draw, so each
+run of the table is a sample of its own. ``make core-mc`` runs the first row
+and is not part of ``make check``.
+
+===================================  ====================  =======  ======  =========
+Run (``python -m studies.core_mc``)  Mismatch              Samples  σ (mV)  Hand (mV)
+===================================  ====================  =======  ======  =========
+``--samples 40``                     every unit            40       6.57    5.72
+``--samples 40 --resistors``         every unit and rhigh  40       6.62    5.88
+``--samples 1000``                   every unit            1000     5.48    5.72
+``--samples 1000 --mismatch Q1``     Q1 units              1000     5.57    5.45
+``--samples 1000 --mismatch Q2``     Q2 units              1000     1.75    1.74
+``--samples 1000 --resistors``       every unit and rhigh  1000     5.62    5.88
+===================================  ====================  =======  ======  =========
+
+The 40-sample σ of 6.57 mV is 30 % above 5.06 mV and misses the window. The
+1000-sample σ of 5.48 mV lies inside it.
+
+The hand value is n·VT·0.1·√((1 + G + 1/ln 8)²/N + (G + 1/ln 8)²/(8N)), with n
+= 1.018 (nf of the card), G = 8.667 (the drawn R2/R1) and N = 24. The term
+1/ln 8 is the move of VBE(Q1) with the PTAT current, which follows ΔVBE. The
+same expression with n = 1 and without that term gives 5.35 mV, and the
+review's 24.8 mV equals VT·0.1·(1 + G) with the zero-slope G of 8.60, which is
+the Q1 term of one tile alone. The rows with rhigh add the 1.32 mV of the
+resistor line of the sizing report. With rhigh on, every unit draws the same
+area as without it, and the difference between the two 1000-sample runs has a
+σ of 1.37 mV.
+
+``tests/test_core_mc.py`` sets the area of every Q1 unit, or of every Q2 unit,
+to 1.2 with the mismatch off. VREF moves by -49.05 mV against a hand value of
+-48.82 mV for Q1 and by +44.03 mV against +43.82 mV for Q2, and the test holds
+each within 5 %. A step of 1 % either way gives -268.4 and +242.0 mV per unit
+of ln(area), 0.5 % above the hand weights. With these weights the logarithms
+of the mean Q1 and Q2 areas, read from the devices of each sample, give every
+VREF of the 1000-sample run within 0.02 mV. The spread of VREF is therefore
+set by the draws alone. The draws have a σ of 0.0996 per unit over seeds 1 to
+1000, but the mean area of the 24 Q1 units spreads 18 % more than 0.1/√24 over
+seeds 1 to 40 and 4.7 % less over seeds 1 to 1000, which gives the 6.57 and
+5.48 mV. A 40-sample σ has a spread of about 11 % of its own, so with the 5.75
+mV that the simulated weights give it falls above the window about one time in
+three. Whether the low figure of the 1000 seeds is chance, about two standard
+errors, or a small correlation between the draws of one run was not found. The
+simulated R2/R1 is 8.666, the whole current of a unit at a fixed VBE, base
+current included, scales exactly with its drawn area, and the dummy units have
+every terminal on VSS, so none of them adds to the spread. The figures of 6.57
+and 6.62 mV over seeds 1 to 40 and 5.94 mV over seeds 1 to 200 agree with
+those of the earlier run outside the repository.

@@ -23,7 +23,7 @@ Summary
 No.    Finding                                                      Severity  Status
 =====  ===========================================================  ========  ======================================================
 1      R2 and mirror mismatch reached the trip with a large gain    serious   SKY130 schematic: trip σ 14.5 mV over 40 samples, R2 step test in ``tests/test_bor33.py``; open on SG13G2, ``bor33_sg13g2:spec:trip_sigma``
-2      One SG13G2 tile cannot meet the trip σ row                   serious   SG13G2 schematic with 24 tiles: trip σ 22.5 mV over 40 samples, bipolar_ratio 1.012 to 1.041; core-only VREF σ 6.57 mV over 40 samples, 30 % above 24.8/√24 = 5.06 mV, a miss
+2      One SG13G2 tile cannot meet the trip σ row                   serious   SG13G2 schematic with 24 tiles: trip σ 22.5 mV over 40 samples, bipolar_ratio 1.012 to 1.041; core-only VREF σ 6.57 mV over 40 samples, 30 % above 24.8/√24 = 5.06 mV, a miss, and 5.48 mV over 1000 (``make core-mc``)
 3      The current budget left out the resistor tempco              serious   budget lines with their factors in the sizing report; SKY130 schematic: Iq at most 2.58 µA, 8 % below the report's 2.81 µA at ff and 125 °C; open on SG13G2
 4      The start-up held the core in its zero state                 serious   SKY130 schematic: rows startup_vref and startup_settle met, fault no_startup caught; open on SG13G2
 5      The locked power-down ramp row could not be met              serious   SKY130 schematic: ramp_release at least 2.878 V and ramp_low at most 0.077 V, stand-ins in ``make standins``; open on SG13G2
@@ -86,10 +86,13 @@ row checks the unit count and not the spread.
 A core-only Monte Carlo of VREF with 40 samples on SG13G2 must agree with
 24.8/√N mV within 20 %, and the trip_sigma row on SG13G2 must then pass. With
 24 tiles the trip σ on the SG13G2 schematic is 22.5 mV over 40 samples, and the
-array meets bipolar_ratio on its schematic with 1.012 to 1.041. A core-only run
-of the project's own gives 6.57 mV of VREF σ over 40 samples and 5.94 mV over
-200, against 5.06 mV, so the 20 % window is missed on 40 samples. Both rows wait
-for the SG13G2 layout under ``prims_sg13g2:spec:bipolar_ratio`` and
+array meets bipolar_ratio on its schematic with 1.012 to 1.041. The core-only
+deck ``studies/core_mc_sg13g2.sp`` (``make core-mc``) gives 6.57 mV of VREF σ
+over seeds 1 to 40 against 5.06 mV, so the 20 % window is missed on 40
+samples, and 5.48 mV over seeds 1 to 1000. The hand value with the emission
+coefficient of the card and the move of VBE(Q1) with the PTAT current is
+5.72 mV, and ``doc/bor33.rst`` gives the breakdown. Both rows wait for the
+SG13G2 layout under ``prims_sg13g2:spec:bipolar_ratio`` and
 ``bor33_sg13g2:spec:trip_sigma``.
 
 3. Current budget

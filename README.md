@@ -13,7 +13,7 @@ A fresh machine needs only this clone and the tools below on PATH:
 
 `make` makes a Python venv in build/venv with the packages named in pyproject.toml. Builds, tests and checks read nothing outside the clone. `signoff run` also compares the locked limits with the ones in `../shared/lock` where that folder exists beside the clone, and leaves the comparison out where it does not. `.ci/run` does the same from an empty HOME and prints the wall time of each step. The emitted netlists are also committed in `views/`, and sign-off fails when they differ from the ones just built, so after a change to a generator run `make views` and commit the result.
 
-`make sizing` runs the sizing again and rewrites the data files and `doc/sizing.rst`, which are committed. It takes about a minute. `make bor33-doc` rewrites the device table and operating point of bor33 in `doc/bor33_sky130.rst`, `make kick` measures the charge kick of the hysteresis switch at TAP at three corners, `make mismatch` runs the Monte Carlo of the trip once for each line of the mismatch budget, and `make standins` runs the hold and ramp benches on stand-in detectors. None of these is part of `make check`.
+`make sizing` runs the sizing again and rewrites the data files and `doc/sizing.rst`, which are committed. It takes about a minute. `make bor33-doc` rewrites the device table and operating point of bor33 in `doc/bor33_sky130.rst`, `make kick` measures the charge kick of the hysteresis switch at TAP at three corners, `make mismatch` runs the Monte Carlo of the trip once for each line of the mismatch budget, `make core-mc` runs the 40-sample Monte Carlo of VREF with the SG13G2 core alone, and `make standins` runs the hold and ramp benches on stand-in detectors. None of these is part of `make check`.
 
 The primitives and their measured figures are described in `doc/primitives.rst`, the sizing in `doc/sizing.rst`, the block in `doc/bor33.rst`, and the findings of the design reviews with their status in `doc/design_review.rst`.
 
