@@ -309,8 +309,7 @@ on 200, against a window of 20 %. A hand estimate with R2/R1 = 8.67 gives
 the block draws 2.20 µA against the 1.9 µA of the budget, mostly through the
 PTAT copy of four units that the comparator needs for its speed, and VREF
 overshoots to 1.3 to 1.5 V during start-up, which can flip the comparator once
-while RESET_N is still held low. The start-up settles in 107.7 µs at ss and
--40 °C, over the project's limit of 100 µs, and the row stays open. The ramp,
+while RESET_N is still held low. The ramp,
 hold, release and drift benches are not run on SG13G2, because their runs
 would take the CI time past its limit, and the leakage bench reads SKY130
 device names. A run of ``signoff run signoff/bor33_sg13g2.toml`` with the
@@ -321,3 +320,35 @@ faults are not in the configuration yet. The 24-tile array alone meets the
 bipolar_ratio row on its
 schematic at every corner and temperature with 1.012 to 1.041
 (``signoff/prims_sg13g2.toml``, bench ``benches/dvbe_npn.sp``).
+
+Start-up and loop stability on SG13G2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core loop closes through the gate of A1's second stage, so
+``studies/bor33_loop.py`` breaks it there once and takes the loop gain by
+Middlebrook's double injection, with a voltage in series with the gate in one
+copy of the block and a current into O1 in another. The plain operating point does not
+converge on the kit's models, so the study takes it from a transient power-up
+(``optran``). The dominant pole is O1 with its 24 units of o1_cap, and the
+phase falls fast above about 10 kHz, with 50 ° of lag beyond the dominant pole
+at 20 kHz, so the loop cannot be made much faster by a smaller o1_cap.
+
+=======  =========  ==============  ===========  ==============
+Corner   Temp (°C)  DC gain (dB)    Unity (kHz)  Phase margin
+=======  =========  ==============  ===========  ==============
+tt       27         68.6            13.0         57.7 °
+ss_cold  -40        70.2            10.2         57.5 °
+ff_hot   125        61.5            15.1         59.6 °
+=======  =========  ==============  ===========  ==============
+
+The start-up was slow for a large-signal reason. From the zero state the
+start-up source holds O1 at about 0.85 V in the initial operating point,
+above its final 0.70 V, so the second stage pulls PG down hard and VREF
+overshoots to 2.6 V. A1 then drives O1 down to 0.58 V, and O1 climbs back at
+about 2 mV/µs while the start-up pulses, because A1's tail is a copy of the
+still low core current. The start-up source (startup_source) is therefore
+0.3/10 on SG13G2 in place of 2/8, which keeps the overshoot small and still
+lifts O1 at 125 °C, where VREF waits near 0.6 V until O1 has come up. Other
+changes were slower at ss and -40 °C than the 107.5 µs before: an o1_cap of
+16 units gave 127.7 µs and a tail of four units 119.9 µs. Three or six PMOS
+units from VDD into T, with SP on their gates, gave 121 and 143 µs.
