@@ -114,6 +114,33 @@ unit per tile the block never leaves reset and trip_fall reads 3.3 V, with
 R_hys shorted the hysteresis falls to 0.9 to 2.3 mV, and without the two
 devices through which the start-up acts VREF stays at 6 to 12 mV.
 
+Slope of the trip ramp
+~~~~~~~~~~~~~~~~~~~~~~
+
+The trip_fall row asks for a ramp slow enough that the response delay moves
+the trip by less than 1 mV. ``python -m studies.trip_slope`` runs the falling
+half of the trip bench alone at four slopes on the models and cells of a trip
+run of ``signoff run``. The falling trip rises as the slope falls, almost in
+proportion to the slope, so the shift at each slope is about its distance
+from the figure at 12.5 mV/ms plus that distance again at half the slope.
+
+=======  =========  =========  ==========  ==========  ==========  ==========
+Kit      Corner     Temp (°C)  12.5 mV/ms  25 mV/ms    50 mV/ms    100 mV/ms
+=======  =========  =========  ==========  ==========  ==========  ==========
+SKY130   tt         27         2.799971    2.799758    2.799215    2.798426
+SKY130   ss_cold    -40        2.796518    2.796178    2.795705    2.794691
+SG13G2   tt         27         2.800729    2.800408    2.799794    2.798690
+SG13G2   ss_cold    -40        2.805172    2.804702    2.803831
+=======  =========  =========  ==========  ==========  ==========  ==========
+
+At 50 mV/ms the shift is about 0.9 mV at tt and 1.1 mV at ss on SKY130 and
+1.2 and 1.8 mV on SG13G2, so the trip bench falls at 20 mV/ms, where it is
+about 0.4 mV on SKY130 and 0.75 mV on SG13G2 at ss and -40 °C. The rising
+ramp stays at 50 mV/ms, because the hysteresis row sets no such bound. The
+SG13G2 run at 50 mV/ms and ss stalled with a time step too small under the
+configuration's KLU solver, and its figure comes from the same deck with the
+default sparse solver. The run at 100 mV/ms was not made at that point.
+
 Ramps, holds and the release delay
 ----------------------------------
 
@@ -126,7 +153,10 @@ operating point at 0.1 V, with the slope of a ramp from 0 V, because at ff and
 up to 150 s. No device conducts at 0.1 V, and the row's window opens at 0.8 V.
 
 The hold bench holds VDD for 1 ms at each level after a rise from 0 V or a
-fall from the released state. After a rise RESET_N stays below 2 mV. After a
+fall from the released state. Before a fall the supply rises from 0 V to 3.3 V
+in 10 µs and stays there for 600 µs, and the bench checks that RESET_N is
+released, because the DC operating point at 3.3 V does not converge on
+SG13G2. After a rise RESET_N stays below 2 mV. After a
 fall the window opens at the first sample below 0.1 V, which is what the
 figures of 45 to 98 mV are, and RESET_N falls below 0.1 V at most 0.5 µs
 after VDD reaches its level. ``make standins`` runs the hold and ramp benches on
@@ -431,12 +461,21 @@ changes were slower at ss and -40 °C than the 107.5 µs before: an o1_cap of
 16 units gave 127.7 µs and a tail of four units 119.9 µs. Three or six PMOS
 units from VDD into T, with SP on their gates, gave 121 and 143 µs.
 
-From a supply that rises in 10 µs, the same sizes leave VREF within 5 mV of
-its final value only about 212 µs after the start of the ramp at tt and
-27 °C and 333 µs at ss and -40 °C, against 163 and 232 µs with the start-up
-source of 2/8 (runs of the power-up deck of the study on the schematic). T
-then charges from the still small tail current through the body capacitance
-of A1's pair. Three PMOS units from VDD into T with SP on their gates brought
-the ramp case to about 210 µs at ss and -40 °C but the zero-state case to
-121 µs, so that assist is not in the block. RESET_N is released by 500 µs in
-both cases, and the ramp rows below are measured with these sizes.
+From a supply that rises in 10 µs the same sizes are slower.
+``python -m studies.powerup`` runs the block alone on the models and cells of
+a trip run of ``signoff run`` and gives the last instant at which VREF is more
+than 5 mV from its value at 1 ms.
+
+=======  =========  ===========================  ===========================
+Corner   Temp (°C)  startup_source 2/8 (µs)      startup_source 0.3/10 (µs)
+=======  =========  ===========================  ===========================
+tt       27         164.1 (released at 197.9)    211.6 (released at 247.3)
+ss_cold  -40        233.4 (released at 302.3)    333.2 (released at 410.5)
+ff_hot   125                                     126.0 (released at 129.3)
+=======  =========  ===========================  ===========================
+
+T then charges from the still small tail current through the body
+capacitance of A1's pair. Three PMOS units from VDD into T with SP on their
+gates brought the ramp case to about 210 µs at ss and -40 °C but the
+zero-state case to 121 µs, so that assist is not in the block. RESET_N is
+released before the trip bench starts its fall at 500 µs.

@@ -84,12 +84,15 @@ def margins(path):
     magnitude = 20 * np.log10(abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     crossing = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if not len(crossing):
+        raise ValueError(f"the loop gain in {path} never falls through 0 dB")
+    if abs(phase[0]) > 90:
+        raise ValueError(f"the loop gain in {path} starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
     result = {"dc_gain_db": magnitude[0], "dc_phase": phase[0]}
-    if len(crossing):
-        k = crossing[0]
-        share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
-        result["unity_hz"] = 10 ** (np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k]))
-        result["phase_margin"] = 180 + phase[k] + share * (phase[k + 1] - phase[k])
+    k = crossing[0]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    result["unity_hz"] = 10 ** (np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k]))
+    result["phase_margin"] = 180 + phase[k] + share * (phase[k + 1] - phase[k])
     return result
 
 

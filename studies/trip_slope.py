@@ -1,15 +1,15 @@
 """Falling trip of bor33 against the slope of the supply ramp.
 
-Reuses the models, corner and cells of a trip run that signoff has written, and runs the falling half of the trip
-bench alone at each slope: VDD holds 3.3 V for 500 us, drops to 2.93 V and then falls to 2.67 V at the slope.
+Runs the falling half of the trip bench alone at each slope, on the models, corner and cells of a trip run of
+signoff: VDD holds 3.3 V for 500 us, drops to 2.93 V and then falls to 2.67 V at the slope.
     python -m studies.trip_slope build/signoff/bor33_sg13g2/spec/trip/ss_cold_temp_-40
 """
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from studies.signoff_run import StudyError, header, ngspice
 
 SLOPES_MV_PER_MS = (12.5, 25, 50, 100)
 SPAN_V = 0.26
@@ -28,25 +28,6 @@ meas tran fall_v find v(vdd) at=t_fall
 """
 
 
-class StudyError(RuntimeError):
-    pass
-
-
-def header(run):
-    """Everything of the signoff deck up to and including its .include of the cells."""
-    lines = []
-    for line in (run / "run.sp").read_text().splitlines():
-        lines.append(line)
-        if line.strip() == ".include cells.spice":
-            return "\n".join(lines) + "\n"
-    raise StudyError(f"{run / 'run.sp'} does not include cells.spice")
-
-
-def deck(run, slope):
-    end = 520e-6 + SPAN_V / slope
-    return header(run) + BODY.format(end=end)
-
-
 def fall_v(log):
     found = PRINTED.findall(log)
     if len(found) != 1:
@@ -54,27 +35,18 @@ def fall_v(log):
     return float(found[0])
 
 
-def run_slope(run, slope, init):
-    path = run / f"slope_{slope:g}.sp"
-    # the slope in mV/ms is the slope in V/s
-    path.write_text(deck(run, slope))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=run, env=env, capture_output=True, text=True, timeout=3600)
-    if done.returncode != 0 or "Error" in done.stdout + done.stderr:
-        raise StudyError(f"ngspice failed on {path}")
-    return fall_v(done.stdout)
+def trip(run, slope):
+    # a slope in mV/ms is the same number in V/s
+    end = 520e-6 + SPAN_V / slope
+    return fall_v(ngspice(run, f"slope_{slope:g}.sp", header(run) + BODY.format(end=end)))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", type=Path, help="a trip run folder of signoff, with run.sp and cells.spice")
     args = parser.parse_args(argv)
-    init = args.run.parents[2] / "spice"
-    if not (init / ".spiceinit").exists():
-        raise StudyError(f"no .spiceinit in {init}")
-    results = [(slope, run_slope(args.run, slope, init)) for slope in SLOPES_MV_PER_MS]
-    for slope, value in results:
-        print(f"{slope:6g} mV/ms  fall_v {value:.6f} V")
+    for slope in SLOPES_MV_PER_MS:
+        print(f"{slope:6g} mV/ms  fall_v {trip(args.run, slope):.6f} V")
     return 0
 
 
