@@ -158,8 +158,8 @@ in 10 µs and stays there for 600 µs, and the bench checks that RESET_N is
 released, because the DC operating point at 3.3 V does not converge on
 SG13G2. After a rise RESET_N stays below 2 mV. After a
 fall the window opens at the first sample below 0.1 V, which is what the
-figures of 45 to 98 mV are, and RESET_N falls below 0.1 V at most 0.5 µs
-after VDD reaches its level. ``make standins`` runs the hold and ramp benches on
+figures of 45 to 98 mV are, and RESET_N falls below 0.1 V at most 0.55 µs
+after VDD reaches its level (1.05 µs on SG13G2). ``make standins`` runs the hold and ramp benches on
 stand-in detectors of ``tests/cases/standins``, behavioural subcircuits that
 are not part of ``make check``. On the hold bench the one that responds in
 3 µs passes, the one that releases 30 µs into a 2.0 V hold fails with 2.0 V,
@@ -169,7 +169,9 @@ measurement. On the ramp bench at tramp = 1 ms the 3 µs detector reads
 and one that releases at VDD = 1.0 V fails ramp_release with 1.0 V.
 
 The release delay, from a step of VDD from 2.5 to 3.3 V to RESET_N rising
-through VDD/2, is 79.6 to 111.8 µs. ngspice gives the res_xhigh_po body no
+through VDD/2, is 79.3 to 111.9 µs. The bench holds 2.5 V for 500 µs before
+the step, because the SG13G2 core takes up to about 200 µs to start at that
+supply. ngspice gives the res_xhigh_po body no
 temperature coefficient, because its value depends on its own voltage, so the
 charging current lacks the fall of resistance with temperature that silicon
 will show. The sizing report gives the card's factors.
@@ -177,9 +179,9 @@ will show. The sizing report gives the card's factors.
 =======  =============  =============  ==============
 Corner   -40 °C (µs)    27 °C (µs)     125 °C (µs)
 =======  =============  =============  ==============
-tt       106.4          97.7           88.0
-ss_cold  111.8          104.0          94.3
-ff_hot   100.0          89.8           79.6
+tt       107.2          97.7           88.0
+ss_cold  111.9          104.0          94.6
+ff_hot   99.8           89.3           79.3
 =======  =============  =============  ==============
 
 Drift
@@ -215,16 +217,16 @@ other by 0.05 %.
 ==================  ===========  ===========  =======  ==============================================
 Row                 SKY130       SG13G2       Limit    Branch disturbed
 ==================  ===========  ===========  =======  ==============================================
-leakage_startup     0.012 %      0.017 %      1 %      A1 second stage (PG) and A1 load (O1)
+leakage_startup     0.012 %      0.019 %      1 %      A1 second stage (PG) and A1 load (O1)
 leakage_switch      3.3e-13 %    3.7e-17 %    1 %      divider current
-leakage_release     0.32 %       0.17 %       1 %      release charging current
-leakage_total       0.0019 µA    0.00030 µA   1.0 µA   leakage line of the current budget
+leakage_release     0.32 %       0.25 %       1 %      release charging current
+leakage_total       0.0019 µA    0.00032 µA   1.0 µA   leakage line of the current budget
 ==================  ===========  ===========  =======  ==============================================
 
-The SG13G2 figures come from ``signoff sim signoff/bor33_sg13g2.toml leakage
---schematic --corner ff_hot``, a run of 7 s on one core. On both kits most of
-the total is the output pull-down, 1.82 of 1.89 nA on SKY130 and 0.24 of
-0.30 nA on SG13G2. The total on SG13G2 is printed far below 1 µA, so the
+The figures come from ``signoff run`` of each configuration. On both kits
+most of the total is the output pull-down, 1.82 of 1.89 nA on SKY130 and 0.24
+of 0.32 nA on SG13G2. SU, the gate of the start-up sink and of release_hold,
+rests at 52 mV on SG13G2 at this corner, because the kick there is 0.42/8. The total on SG13G2 is printed far below 1 µA, so the
 bench lists ``total_ua`` in ``as_printed``.
 
 The ngspice models of SKY130 give the junctions only gmin times their reverse
@@ -236,9 +238,9 @@ current at the drain. Over the six off devices these come to 0.013 nA, about
 ``tests/test_leakage_hand.py`` compares the channel current of release_hold
 (2/8, gate at 29 mV, drain at 3.3 V) at ff and 125 °C, 0.99 pA in ngspice,
 with a hand evaluation of the BSIM4 weak-inversion current from the kit's
-model card, 1.46 pA. On SG13G2 the bench reads 14.77 pA for the same device
-(gate at SU, 13.9 mV, drain at 3.30 V). The test runs the device alone at that
-bias, where its source pin carries 14.77 pA, and its drain pin 15.22 pA with
+model card, 1.46 pA. On SG13G2 the bench reads 31.37 pA for the same device
+(gate at SU, 52.2 mV, drain at 3.30 V). The test runs the device alone at that
+bias, where its source pin carries 31.38 pA, and its drain pin 32.15 pA with
 the drain junction and the avalanche current.
 
 Switch kick
@@ -342,10 +344,11 @@ description.
 
 The kit's models need tighter transient control than SKY130's. The
 configuration sets ``abstol=1e-14``, because the bipolar units run at
-nanoamperes, and ``chgtol=1e-16 trtol=1``, without which about one run in
-three stalls with a time step too small where the Schmitt trigger regenerates
-or the core closes its loop. A trip run then takes about 49 s on one core
-against 5 s on SKY130.
+nanoamperes, and ``chgtol=1e-17 trtol=1``, without which runs stall with a
+time step too small where the Schmitt trigger regenerates or the core closes
+its loop. With ``chgtol=1e-16`` two of the 40 Monte Carlo samples of the trip
+bench still stalled on the rising ramp, and ``trtol=3`` or the KLU solver
+stalled in other runs. The configuration's comment lists what was tried.
 
 .. include:: bor33_sg13g2_corners.rst
 
@@ -353,19 +356,66 @@ The 40-sample trip σ is 22.5 mV against the 25 mV allowed, above the 17.6 mV
 of the sizing report's budget. The first sizes of A1 (two 10/40 units a side)
 gave 34.8 mV, because A1's offset was 0.59 mV against the 0.27 mV planned.
 
-At tt and 27 °C the block draws 2.20 µA against the 1.9 µA of the budget,
-mostly through the PTAT copy of four units that the comparator needs for its speed, and VREF
-overshoots to 1.3 to 1.5 V during start-up, which can flip the comparator once
-while RESET_N is still held low. The ramp,
-hold, release and drift benches are not run on SG13G2, because their runs
-would take the CI time past its limit. A run of ``signoff run
-signoff/bor33_sg13g2.toml`` with the three block faults showed
-hysteresis_short failing the hysteresis row with 1.4 to 3.3 mV at 8 of 9
-points and no_startup leaving VREF within 5 mV of 0 V, but a trip run of ratio_cut took over 6 minutes on one core, so the SG13G2
-faults are not in the configuration yet. The 24-tile array alone meets the
-bipolar_ratio row on its
-schematic at every corner and temperature with 1.012 to 1.041
+The corner table above and the comparison below come from a whole ``signoff
+run`` of the configuration on six cores with the hold and drift benches and
+the fault ratio_cut added, which ``make check`` leaves out for time. In that
+run every row is met on the schematic.
+
+==============  ==========================================  =================================
+Row             SG13G2 worst (corner)                       SKY130 worst (corner)
+==============  ==========================================  =================================
+trip_fall       2.843 V (ss_cold, 125 °C), low 2.800 V      2.786 V (ff_hot, 125 °C), high 2.802 V
+trip_sigma      22.5 mV (40 samples)                        12.1 mV (40 samples)
+hysteresis      70.8 mV (ff_hot, 125 °C)                    75.4 mV (ff_hot, 125 °C)
+iq              4.57 µA (ff_hot, 125 °C)                    2.58 µA (ff_hot, 125 °C)
+delay           3.05 µs (ss_cold, 27 °C)                    2.59 µs (ss_cold, -40 °C)
+ramp_release    2.895 V (tt, 50 fF, 10 ms)                  2.878 V (ff_hot, 1 pF, 10 ms)
+ramp_low        0.100 V (ss_cold, 50 fF, 100 µs)            0.077 V (tt, 1 pF, 1 ms)
+npn_vce         0.681 V (ss_cold, -40 °C)
+hold_low        0.099 V (ff_hot, -40 °C)                    0.098 V (tt, 27 °C)
+release_delay   40.8 to 131.0 µs                            79.3 to 111.9 µs
+startup_vref    1.026 to 1.041 V                            1.223 to 1.230 V
+startup_settle  82.5 µs (ss_cold, -40 °C)                   46.9 µs (ss_cold, -40 °C)
+drift           83.4 ppm/°C (ss_cold)                       27.7 ppm/°C (ss_cold)
+leakage_total   0.00032 µA (ff_hot, 125 °C)                 0.0019 µA (ff_hot, 125 °C)
+==============  ==========================================  =================================
+
+The SKY130 column is that of its own last ``signoff run``. A ramp_low figure
+near 0.1 V is the first sample below 0.1 V, where the row's window opens. At
+tt and 27 °C the block draws 2.20 µA against the 1.9 µA of the budget, mostly
+through the PTAT copy of four units that the comparator needs for its speed.
+The release delay at -40 °C is longer than on SKY130, because after the step
+to 3.3 V the core has to finish its start-up before the release current is
+at its value. The drift is three times SKY130's and stays within the stretch
+limit of 150 ppm/°C.
+
+Every fault is caught on SG13G2 as on SKY130. hysteresis_short leaves 0.98 to
+2.24 mV of hysteresis and no_startup leaves VREF between -0.06 and 4.9 mV,
+and both are in ``make check``. ratio_cut reads trip_fall at 3.3 V at eight
+of the nine points, because the block is never released, but with no ΔVBE the
+start-up oscillates at -40 °C, and the trip run at ss and -40 °C took over 11
+minutes on one core, so the fault stays out of the configuration. The 24-tile array alone meets the bipolar_ratio row
+on its schematic at every corner and temperature with 1.012 to 1.041
 (``signoff/prims_sg13g2.toml``, bench ``benches/dvbe_npn.sp``).
+
+========  ====  ==================  ==================
+Bench     Runs  Mean per run (s)    Range (s)
+========  ====  ==================  ==================
+trip      49    35.2                27 to 126
+ramp      24    34.4                11 to 127
+hold      9     265.4               104 to 802
+release   9     17.9                13 to 26
+startup   9     12.1                8 to 18
+iq        9     27.6                6 to 108
+delay     9     32.2                10 to 115
+vce       9     30.2                9 to 109
+drift     3     192.7               113 to 278
+leakage   1     9                   9
+========  ====  ==================  ==================
+
+The times are those of the whole run above on six cores, from the writing of
+each deck to the end of its log. The first runs of each bench shared the
+machine with more runs than later ones, which gives the long tails.
 
 Core-only Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~
@@ -461,21 +511,35 @@ changes were slower at ss and -40 °C than the 107.5 µs before: an o1_cap of
 16 units gave 127.7 µs and a tail of four units 119.9 µs. Three or six PMOS
 units from VDD into T, with SP on their gates, gave 121 and 143 µs.
 
-From a supply that rises in 10 µs the same sizes are slower.
-``python -m studies.powerup`` runs the block alone on the models and cells of
-a trip run of ``signoff run`` and gives the last instant at which VREF is more
-than 5 mV from its value at 1 ms.
+Before A1 works, the start-up and the core form a loop of their own (VREF
+turns the kick on, the kick pulls SU down, SU releases the sink on PG). With a
+kick of 0.42/2 that loop oscillated at about 600 kHz, SU swinging between 0.1
+and 0.63 V, for the first 100 to 300 µs of every power-up, and the solver
+spent most of its time points there. The kick is 0.42/8 on SG13G2, which
+lowers the loop's gain so that SU settles. A power-up then takes 4617 solver
+iterations in place of 24444 at tt and 27 °C, and the zero-state start-up
+settles in 82.8 µs at ss and -40 °C and 62.5 µs at ss and 125 °C. The weaker
+kick holds SU at 52 mV in place of 14 mV at ff and 125 °C with RESET_N
+released, which the leakage rows measure.
 
-=======  =========  ===========================  ===========================
-Corner   Temp (°C)  startup_source 2/8 (µs)      startup_source 0.3/10 (µs)
-=======  =========  ===========================  ===========================
-tt       27         164.1 (released at 197.9)    211.6 (released at 247.3)
-ss_cold  -40        233.4 (released at 302.3)    333.2 (released at 410.5)
-ff_hot   125                                     126.0 (released at 129.3)
-=======  =========  ===========================  ===========================
+From a supply that rises in 10 µs the core settles later than from the zero
+state. ``python -m studies.powerup`` runs the block alone on the models and
+cells of a trip run of ``signoff run`` and gives the last instant at which
+VREF is more than 5 mV from its value at 1 ms.
 
-T then charges from the still small tail current through the body
-capacitance of A1's pair. Three PMOS units from VDD into T with SP on their
-gates brought the ramp case to about 210 µs at ss and -40 °C but the
-zero-state case to 121 µs, so that assist is not in the block. RESET_N is
-released before the trip bench starts its fall at 500 µs.
+=======  =========  ==================  ==================  ==================
+Corner   Temp (°C)  source 2/8,         source 0.3/10,      source 0.3/10,
+                    kick 0.42/2 (µs)    kick 0.42/2 (µs)    kick 0.42/8 (µs)
+=======  =========  ==================  ==================  ==================
+tt       27         164.1 (197.9)       211.6 (247.3)       180.7 (220.3)
+ss_cold  -40        233.4 (302.3)       333.2 (410.5)       391.8 (475.9)
+ff_hot   125                            126.0 (129.3)       108.8 (115.6)
+=======  =========  ==================  ==================  ==================
+
+The instant at which RESET_N is released is in parentheses. T charges from
+the still small tail current through the body capacitance of A1's pair before
+A1 can regulate. Three PMOS units from VDD into T with SP on their gates
+brought the ramp case to about 210 µs at ss and -40 °C but the zero-state
+case to 121 µs, so that assist is not in the block. At ss and -40 °C RESET_N
+is released 24 µs before the trip bench starts its fall at 500 µs, and the
+slow power-up at low temperature is an open weakness of the SG13G2 sizes.

@@ -22,21 +22,21 @@ Summary
 =====  ===========================================================  ========  ======================================================
 No.    Finding                                                      Severity  Status
 =====  ===========================================================  ========  ======================================================
-1      R2 and mirror mismatch reached the trip with a large gain    serious   SKY130 schematic: trip σ 14.5 mV over 40 samples, R2 step test in ``tests/test_bor33.py``; open on SG13G2, ``bor33_sg13g2:spec:trip_sigma``
+1      R2 and mirror mismatch reached the trip with a large gain    serious   SKY130 schematic: trip σ 12.1 mV over 40 samples, R2 step test in ``tests/test_bor33.py``; SG13G2 schematic: trip σ 22.5 mV over 40 samples
 2      One SG13G2 tile cannot meet the trip σ row                   serious   SG13G2 schematic with 24 tiles: trip σ 22.5 mV over 40 samples, bipolar_ratio 1.012 to 1.041; core-only VREF σ 6.57 mV over 40 samples, 30 % above 24.8/√24 = 5.06 mV, a miss, and 5.48 mV over 1000 (``make core-mc``)
-3      The current budget left out the resistor tempco              serious   budget lines with their factors in the sizing report; SKY130 schematic: Iq at most 2.58 µA, 8 % below the report's 2.81 µA at ff and 125 °C; open on SG13G2
-4      The start-up held the core in its zero state                 serious   SKY130 schematic: rows startup_vref and startup_settle met, fault no_startup caught; open on SG13G2
-5      The locked power-down ramp row could not be met              serious   SKY130 schematic: ramp_release at least 2.878 V and ramp_low at most 0.077 V, stand-ins in ``make standins``; open on SG13G2
+3      The current budget left out the resistor tempco              serious   budget lines with their factors in the sizing report; schematic Iq at most 2.58 µA on SKY130 and 4.57 µA on SG13G2, both at ff and 125 °C
+4      The start-up held the core in its zero state                 serious   rows startup_vref and startup_settle met and fault no_startup caught on the schematic of both kits; the SG13G2 power-up from a supply ramp is slow at -40 °C (392 µs at ss)
+5      The locked power-down ramp row could not be met              serious   schematic ramp_release at least 2.878 V (SKY130) and 2.895 V (SG13G2), ramp_low at most 0.077 V and 0.100 V, stand-ins in ``make standins``
 6      The hysteresis relation was 1.8 times optimistic             moderate  R_hys sized by the exact relation, unit test in ``tests/test_sizing.py``; open, ``bor33_*:spec:hysteresis``
-7      The ratio fault could void the trip run                      moderate  SKY130: fault ratio_cut caught by trip_fall at 3.3 V; open on SG13G2, ``mound:fault:ratio_cut``
-8      The switch kick could make the comparator chatter            moderate  SKY130 schematic: rows fall_edges and rise_edges met (one edge each way); open on SG13G2
+7      The ratio fault could void the trip run                      moderate  fault ratio_cut caught by trip_fall at 3.3 V on SKY130 in CI; on SG13G2 outside CI 3.3 V at 8 of 9 points, the ninth over 11 minutes, ``mound:fault:ratio_cut``
+8      The switch kick could make the comparator chatter            moderate  schematic rows fall_edges and rise_edges met on both kits (one edge each way); kick measured on SKY130 only
 9      A VBE sweep at fixed current misses the real core current    moderate  swept at the core current; SKY130 VREF at -40 and 125 °C within 5 mV of the sizing in ``tests/test_bor33.py``; open on SG13G2
-S1     A low or missing VREF reads as a good supply                 serious   SKY130 schematic: hold_low at most 0.098 V at every level; open on SG13G2
-S2     The release delay has no value, measurement or limit         moderate  SKY130 schematic: release delay 79.6 to 111.8 µs; open on SG13G2 and for the Verilog model and datasheet
-2.1    hold_low measured the response, not the hold, after a fall   serious   hold bench with the window from RESET_N below 0.1 V; SKY130 schematic met, stand-ins in ``make standins``; open on SG13G2
-2.2    With the hold path, the ratio fault left no trip figure      serious   SKY130: ratio_cut fails trip_fall at 3.3 V; open on SG13G2
+S1     A low or missing VREF reads as a good supply                 serious   SKY130 schematic: hold_low at most 0.098 V at every level; SG13G2 at most 0.099 V in a run outside CI, ``bor33_sg13g2:spec:hold_low``
+S2     The release delay has no value, measurement or limit         moderate  schematic release delay 79.3 to 111.9 µs (SKY130) and 40.8 to 131.0 µs (SG13G2); open for the Verilog model and datasheet
+2.1    hold_low measured the response, not the hold, after a fall   serious   hold bench with the window from RESET_N below 0.1 V; met on both schematics (SG13G2 outside CI), stand-ins in ``make standins``
+2.2    With the hold path, the ratio fault left no trip figure      serious   ratio_cut fails trip_fall at 3.3 V on SKY130, and on SG13G2 outside CI at 8 of 9 points
 2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 0.04 mV against a 34 mV step (``make kick``), one edge each way
-2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 122 runs of the specification average 5.3 s on one core; SG13G2 not timed
+2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 5.3 s a run; SG13G2: a trip run 35 s on a loaded machine, hold and drift left out of CI for time
 =====  ===========================================================  ========  ======================================================
 
 Findings of the design review
@@ -62,7 +62,7 @@ architecture, section Mismatch budget.
 The trip_sigma row on both kits must show the fix. In addition, a DC run at one
 point with the Y-side R2 raised by 1 % must move VREF by the hand value within
 30 %. That value is about +9 mV on SKY130, where the first form gave about
-80 mV. On the SKY130 schematic the 40-sample trip σ is 14.5 mV, and the DC run
+80 mV. On the SKY130 schematic the 40-sample trip σ is 12.1 mV, and the DC run
 moves VREF by 9.0 mV against a hand value of 8.9 mV
 (``tests/test_bor33.py``). SG13G2 is open under
 ``bor33_sg13g2:spec:trip_sigma``.
@@ -309,9 +309,8 @@ release_delay: VDD steps from 2.5 V, held until RESET_N is low and settled, to
 through VDD/2 must lie between 30 and 300 µs at every corner and temperature.
 The window of ten to one leaves room for the 3.4 times current spread and the
 spread of the capacitor and the threshold. On the SKY130 schematic the delay is
-79.6 to 111.8 µs. ngspice gives the poly resistor no temperature coefficient,
-so the spread in silicon will be wider than simulated. SG13G2 is open under
-``bor33_sg13g2:spec:release_delay``, and the views under
+79.3 to 111.9 µs, and on the SG13G2 schematic 40.8 to 131.0 µs. ngspice gives the poly resistor no temperature coefficient,
+so the spread in silicon will be wider than simulated. The views are open under
 ``mound:view:verilog`` and ``mound:view:datasheet``.
 
 Second round: the changed plan
@@ -342,9 +341,10 @@ that releases 30 µs into a 2.0 V hold must fail. The hold bench builds its
 window from samples, because a measure of the maximum from a crossing time can
 take the sample before the crossing. On the SKY130 schematic the row is met at
 every corner, temperature and level, and RESET_N is below 0.1 V at most
-0.5 µs after VDD reaches its level. ``make standins`` shows the 3 µs stand-in
-passing and the one that releases at 2.0 V failing with 2.0 V. SG13G2 is open
-under ``bor33_sg13g2:spec:hold_low``.
+0.55 µs after VDD reaches its level. ``make standins`` shows the 3 µs stand-in
+passing and the one that releases at 2.0 V failing with 2.0 V. On the SG13G2
+schematic a run outside CI meets the row with at most 0.099 V, and the row
+stays under ``bor33_sg13g2:spec:hold_low`` while its bench is out of CI.
 
 2.2. Ratio fault under the hold path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -93,8 +93,8 @@ def test_a_size_of_no_bin_or_a_missing_corner_fails():
 
 
 # release_hold in the SG13G2 leakage bench at ff and 125 C: gate at SU, drain at REL, and the channel current
-# that the bench reads from the device's ids (hold_na = 0.014771)
-SG13G2_VGS, SG13G2_VDS, SG13G2_BENCH = 0.013921, 3.2998, 14.77e-12
+# that the bench reads from the device's ids (hold_na = 0.0313747)
+SG13G2_VGS, SG13G2_VDS, SG13G2_BENCH = 0.0521936, 3.29974, 31.37e-12
 
 
 def alone_sg13g2():

@@ -41,7 +41,7 @@ SIZES = {
         "bias_unit": (4, 10),
         "sense_units": 6,
         "pullup": (0.3, 200),
-        "startup_diode": (2, 8), "startup_sink": (2, 8), "startup_source": (0.3, 10), "kick": (0.42, 2),
+        "startup_diode": (2, 8), "startup_sink": (2, 8), "startup_source": (0.3, 10), "kick": (0.42, 8),
         "comparator_pair": (10, 4, 2),
         "comparator_load": (4, 16),
         "second_stage": (2, 4),
