@@ -1,8 +1,8 @@
 trip
 .option method=gear rshunt=1e12 vntol=1e-7 reltol=5e-4
 xdut vdd 0 rst bor33
-* the fall runs at 20 mV/ms: the response delay lowered the trip by up to 1.1 mV at 50 mV/ms on SKY130 and
-* 1.8 mV on SG13G2 (ss, -40 C), and by about 0.4 and 0.75 mV at 20 mV/ms, scaling with the slope
+* the fall runs at 20 mV/ms: the response delay lowered the trip by up to 1.0 mV at 50 mV/ms on SKY130 and
+* 1.6 mV on SG13G2 (ss, -40 C), and by about 0.4 and 0.65 mV at 20 mV/ms, scaling with the slope
 vdd vdd 0 pwl(0 0 10u 3.3 500u 3.3 520u 2.93 13.52m 2.67 14.52m 1.2 15.52m 2.7 22.52m 3.05)
 .control
 * the kit's poly resistor turns negative far beyond its rated voltage, and a long time step can land the

@@ -130,16 +130,16 @@ Kit      Corner     Temp (°C)  12.5 mV/ms  25 mV/ms    50 mV/ms    100 mV/ms
 SKY130   tt         27         2.799971    2.799758    2.799215    2.798426
 SKY130   ss_cold    -40        2.796518    2.796178    2.795705    2.794691
 SG13G2   tt         27         2.800729    2.800408    2.799794    2.798690
-SG13G2   ss_cold    -40        2.805172    2.804702    2.803831
+SG13G2   ss_cold    -40        2.805172    2.804703    2.803831    2.802344
 =======  =========  =========  ==========  ==========  ==========  ==========
 
-At 50 mV/ms the shift is about 0.9 mV at tt and 1.1 mV at ss on SKY130 and
-1.2 and 1.8 mV on SG13G2, so the trip bench falls at 20 mV/ms, where it is
-about 0.4 mV on SKY130 and 0.75 mV on SG13G2 at ss and -40 °C. The rising
+At 50 mV/ms the shift is about 0.9 mV at tt and 1.0 mV at ss on SKY130 and
+1.2 and 1.6 mV on SG13G2, so the trip bench falls at 20 mV/ms, where it is
+about 0.4 mV on SKY130 and 0.65 mV on SG13G2 at ss and -40 °C. The rising
 ramp stays at 50 mV/ms, because the hysteresis row sets no such bound. The
-SG13G2 run at 50 mV/ms and ss stalled with a time step too small under the
-configuration's KLU solver, and its figure comes from the same deck with the
-default sparse solver. The run at 100 mV/ms was not made at that point.
+figures come from the netlists and configurations of this page. A first run
+of the SG13G2 deck at 50 mV/ms and ss stalled under the KLU solver, which is
+why the configuration keeps ngspice's default solver.
 
 Ramps, holds and the release delay
 ----------------------------------
