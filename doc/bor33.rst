@@ -393,8 +393,9 @@ Every fault is caught on SG13G2 as on SKY130. hysteresis_short leaves 0.98 to
 2.24 mV of hysteresis and no_startup leaves VREF between -0.06 and 4.9 mV,
 and both are in ``make check``. ratio_cut reads trip_fall at 3.3 V at eight
 of the nine points, because the block is never released, but with no ΔVBE the
-start-up oscillates at -40 °C, and the trip run at ss and -40 °C took over 11
-minutes on one core, so the fault stays out of the configuration. The 24-tile array alone meets the bipolar_ratio row
+start-up oscillates at -40 °C, and the trip run at ss and -40 °C had not
+finished after the 30 minutes that signoff allows a run. The fault check
+failed there, so the fault stays out of the configuration. The 24-tile array alone meets the bipolar_ratio row
 on its schematic at every corner and temperature with 1.012 to 1.041
 (``signoff/prims_sg13g2.toml``, bench ``benches/dvbe_npn.sp``).
 

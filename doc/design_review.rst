@@ -28,7 +28,7 @@ No.    Finding                                                      Severity  St
 4      The start-up held the core in its zero state                 serious   rows startup_vref and startup_settle met and fault no_startup caught on the schematic of both kits; the SG13G2 power-up from a supply ramp is slow at -40 °C (392 µs at ss)
 5      The locked power-down ramp row could not be met              serious   schematic ramp_release at least 2.878 V (SKY130) and 2.895 V (SG13G2), ramp_low at most 0.077 V and 0.100 V, stand-ins in ``make standins``
 6      The hysteresis relation was 1.8 times optimistic             moderate  R_hys sized by the exact relation, unit test in ``tests/test_sizing.py``; open, ``bor33_*:spec:hysteresis``
-7      The ratio fault could void the trip run                      moderate  fault ratio_cut caught by trip_fall at 3.3 V on SKY130 in CI; on SG13G2 outside CI 3.3 V at 8 of 9 points, the ninth over 11 minutes, ``mound:fault:ratio_cut``
+7      The ratio fault could void the trip run                      moderate  fault ratio_cut caught by trip_fall at 3.3 V on SKY130 in CI; on SG13G2 outside CI 3.3 V at 8 of 9 points, the ninth not finished in 30 minutes, ``mound:fault:ratio_cut``
 8      The switch kick could make the comparator chatter            moderate  schematic rows fall_edges and rise_edges met on both kits (one edge each way); kick measured on SKY130 only
 9      A VBE sweep at fixed current misses the real core current    moderate  swept at the core current; SKY130 VREF at -40 and 125 °C within 5 mV of the sizing in ``tests/test_bor33.py``; open on SG13G2
 S1     A low or missing VREF reads as a good supply                 serious   SKY130 schematic: hold_low at most 0.098 V at every level; SG13G2 at most 0.099 V in a run outside CI, ``bor33_sg13g2:spec:hold_low``
