@@ -490,7 +490,10 @@ copy of the block and a current into O1 in another. The plain operating point do
 converge on the kit's models, so the study takes it from a transient power-up
 (``optran``). The dominant pole is O1 with its 24 units of o1_cap, and the
 phase falls fast above about 10 kHz, with 50 ° of lag beyond the dominant pole
-at 20 kHz, so the loop cannot be made much faster by a smaller o1_cap.
+at 20 kHz, so the loop cannot be made much faster by a smaller o1_cap. The
+table was taken with the start-up's earlier sizes. With the final sizes
+(startup_source 0.3/10, kick 0.42/8) the study at tt and 27 °C gives 68.1 dB,
+12.4 kHz and 58.3 °; the other corners were not run again.
 
 =======  =========  ==============  ===========  ==============
 Corner   Temp (°C)  DC gain (dB)    Unity (kHz)  Phase margin

@@ -2,7 +2,7 @@
 
 Every path of the core loop closes through that gate, so one break sees the whole loop. One copy of the block
 takes a voltage in series with the gate and another a current into O1, and both keep their closed-loop
-operating point. ngspice must load the kit's OSDI models from its .spiceinit.
+operating point. Each run folder gets a .spiceinit that loads the kit's OSDI models.
 """
 import argparse
 import os
@@ -11,6 +11,8 @@ import re
 import subprocess
 
 import numpy as np
+
+from mound.sizing import ngspice
 
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 CORNERS = {
@@ -107,6 +109,7 @@ def main():
         temperature = CORNERS[corner][5]
         folder = pathlib.Path(args.out) / corner
         folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("\n".join(ngspice.SPICEINIT["sg13g2"]).format(root=ngspice.pdk_root()) + "\n")
         (folder / "run.sp").write_text(deck(netlist, corner, temperature, LOOP))
         run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True, text=True)
         (folder / "run.log").write_text(run.stdout + run.stderr)

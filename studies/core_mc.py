@@ -8,15 +8,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mound.sizing import kits
+from mound.sizing import kits, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "studies" / "core_mc_sg13g2.sp"
 NETLIST = ROOT / "views" / "sg13g2" / "bor33.spice"
 CORE = ("bor33_bipolar", "bor33_core_resistors")
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12",
-             "osdi {root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
-             "osdi {root}/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi"]
+SPICEINIT = ngspice.SPICEINIT["sg13g2"]
 NODES = ("vref", "x", "y", "e2")
 PRINTED = re.compile(r"^held_(\w+) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$", re.MULTILINE)
 
