@@ -343,8 +343,9 @@ trip σ, and the sizes of every device are in the table SIZES of the
 description.
 
 The kit's models need tighter transient control than SKY130's. The
-configuration sets ``abstol=1e-14``, because the bipolar units run at
-nanoamperes, and ``chgtol=1e-17 trtol=1``, without which runs stall with a
+configuration sets ``abstol=1e-15``, because the bipolar units run at
+nanoamperes (at ``1e-14`` one Monte Carlo sample of the trip bench stalled on
+the rising ramp once the start-up sink was 0.5/8), and ``chgtol=1e-17 trtol=1``, without which runs stall with a
 time step too small where the Schmitt trigger regenerates or the core closes
 its loop. With ``chgtol=1e-16`` two of the 40 Monte Carlo samples of the trip
 bench still stalled on the rising ramp, and ``trtol=3`` or the KLU solver
@@ -526,24 +527,51 @@ settles in 82.8 µs at ss and -40 °C and 62.5 µs at ss and 125 °C. The weaker
 kick holds SU at 52 mV in place of 14 mV at ff and 125 °C with RESET_N
 released, which the leakage rows measure.
 
+That loop still oscillated whenever the core did not hold itself: in the
+fault ratio_cut, where the core has no ΔVBE, and at a low supply in the hold
+bench. With A1 off, the sink's current is the whole current of PG, the mirrors
+copy it four times into NB and six times into SC, and the kick takes SC from
+SU, so the loop's current gain is 24 times the sink's size over the diode's.
+On the ratio_cut netlist at ss and -40 °C, in a power-up of 150 µs, VREF
+swung between 0.83 and 1.07 V and SU between 0.12 and 0.75 V with a period of
+about 45 µs, and a trip run did not finish in 30 minutes. Of the changes tried
+on that netlist, a sense copy of two units and an NMOS of 10/10 as a capacitor
+on SU still oscillated; a sense copy of one unit and a kick of 0.42/30 settled,
+but at VREF of 1.045 and 1.173 V, above the 1.027 V of the working core at
+that corner, so with a working core the kick would not turn the start-up fully
+off; a sink of 0.5/8, a quarter of the diode, settled at VREF = 0.865 V. The
+sink is 0.5/8 on SG13G2. On the ratio_cut netlist it settles at tt and 27 °C
+(VREF 0.70 V), tt and -40 °C (0.83 V) and ff and -40 °C (0.78 V); at ss and
+ff and 125 °C VREF still moved by 70 and 30 mV over the last 60 µs of the
+150 µs, without oscillating. With the working core the zero-state start-up
+settles in 81.8 µs at ss and -40 °C, against 82.5 µs with the sink of 2/8, and
+the sink's share in the leakage rows falls. The oscillation had also slowed
+the hold bench, whose falls leave the core without its loop at a low supply:
+its run at ss and -40 °C, alone on one core, took 145 s in place of 802 s, a
+fall 2,200 accepted time points in place of 15,900.
+
 From a supply that rises in 10 µs the core settles later than from the zero
 state. ``python -m studies.powerup`` runs the block alone on the models and
 cells of a trip run of ``signoff run`` and gives the last instant at which
 VREF is more than 5 mV from its value at 1 ms.
 
-=======  =========  ==================  ==================  ==================
-Corner   Temp (°C)  source 2/8,         source 0.3/10,      source 0.3/10,
-                    kick 0.42/2 (µs)    kick 0.42/2 (µs)    kick 0.42/8 (µs)
-=======  =========  ==================  ==================  ==================
-tt       27         164.1 (197.9)       211.6 (247.3)       180.7 (220.3)
-ss_cold  -40        233.4 (302.3)       333.2 (410.5)       391.8 (475.9)
-ff_hot   125                            126.0 (129.3)       108.8 (115.6)
-=======  =========  ==================  ==================  ==================
+=======  =========  ==================  ==================  ==================  ==================
+Corner   Temp (°C)  source 2/8,         source 0.3/10,      source 0.3/10,      source 0.3/10,
+                    kick 0.42/2 (µs)    kick 0.42/2 (µs)    kick 0.42/8 (µs)    kick 0.42/8,
+                                                                                sink 0.5/8 (µs)
+=======  =========  ==================  ==================  ==================  ==================
+tt       27         164.1 (197.9)       211.6 (247.3)       180.7 (220.3)       168.4 (199.1)
+ss_cold  -40        233.4 (302.3)       333.2 (410.5)       391.8 (475.9)       208.0 (298.5)
+ff_hot   125                            126.0 (129.3)       108.8 (115.6)       135.7 (134.8)
+=======  =========  ==================  ==================  ==================  ==================
 
 The instant at which RESET_N is released is in parentheses. T charges from
 the still small tail current through the body capacitance of A1's pair before
 A1 can regulate. Three PMOS units from VDD into T with SP on their gates
 brought the ramp case to about 210 µs at ss and -40 °C but the zero-state
-case to 121 µs, so that assist is not in the block. At ss and -40 °C RESET_N
-is released 24 µs before the trip bench starts its fall at 500 µs, and the
-slow power-up at low temperature is an open weakness of the SG13G2 sizes.
+case to 121 µs, so that assist is not in the block. With the sink of 0.5/8
+the ramp case settles in 208.0 µs at ss and -40 °C in place of 391.8 µs, and
+RESET_N is released 201 µs before the trip bench starts its fall at 500 µs in
+place of 24 µs; at ff and 125 °C it settles 27 µs later than before. The
+power-up from a ramp still takes over twice the zero-state start-up at ss and
+-40 °C, which no row measures.

@@ -2,7 +2,7 @@
 
 MOUND generates bor33, a brown-out and power-on-reset monitor for a 3.3 V rail, on SKY130 and IHP SG13G2. A bandgap core made of a common-centroid bipolar array, two equal resistors R2 and one R1 sets the reference, a resistor divider with a hysteresis tap compares the supply against it, and a delay stage holds RESET_N low after the supply has come up. Every layout and netlist is drawn from Python: a technology table per kit in `mound/tech`, device bodies in `mound/devices`, primitives in `mound/primitives` and the project's own layout checks in `mound/checks`.
 
-What exists today is the technology tables of both kits, the pnp_05v5 unit, the guard ring and the bipolar array (cell `bipolar_array`, one 3x3 tile with a dummy ring) on SKY130, with their netlists, layout checks and sign-off, the sizing of the core and divider on both kits in `mound/sizing`, and the bor33 block on both kits at transistor level. The block is described once in `mound/blocks/bor33.py` and rendered to `build/sky130/netlist/bor33.spice` and `build/sg13g2/netlist/bor33.spice`, the SG13G2 one with a core of 24 npn13G2 tiles. On SKY130 every row of its specification and of the project's own is met on the schematic. On SG13G2 the rows benched in `make check` are met on the schematic, and the hold and drift benches are left out of it for time (see `signoff/pending`). Neither has a layout yet. The sizing sweeps VBE(T) of each kit's bipolar in ngspice, sizes R1, R2/R1, the divider and the SG13G2 tile count, and writes one data file per kit in `mound/sizing/data` and the report `doc/sizing.rst`.
+What exists today is the technology tables of both kits, the pnp_05v5 unit, the guard ring and the bipolar array (cell `bipolar_array`, one 3x3 tile with a dummy ring) on SKY130, with their netlists, layout checks and sign-off, the sizing of the core and divider on both kits in `mound/sizing`, and the bor33 block on both kits at transistor level. The block is described once in `mound/blocks/bor33.py` and rendered to `build/sky130/netlist/bor33.spice` and `build/sg13g2/netlist/bor33.spice`, the SG13G2 one with a core of 24 npn13G2 tiles. On SKY130 every row of its specification and of the project's own is met on the schematic. On SG13G2 every row benched in `make check` is met on the schematic, and the drift bench of the stretch row is left out of it for time (see `doc/bor33.rst`). Neither has a layout yet. The sizing sweeps VBE(T) of each kit's bipolar in ngspice, sizes R1, R2/R1, the divider and the SG13G2 tile count, and writes one data file per kit in `mound/sizing/data` and the report `doc/sizing.rst`.
 
 ## Set-up and use
 
