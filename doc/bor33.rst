@@ -159,7 +159,7 @@ released, because the DC operating point at 3.3 V does not converge on
 SG13G2. After a rise RESET_N stays below 2 mV. After a
 fall the window opens at the first sample below 0.1 V, which is what the
 figures of 45 to 98 mV are, and RESET_N falls below 0.1 V at most 0.55 µs
-after VDD reaches its level (1.05 µs on SG13G2). ``make standins`` runs the hold and ramp benches on
+after VDD reaches its level (1.03 µs on SG13G2). ``make standins`` runs the hold and ramp benches on
 stand-in detectors of ``tests/cases/standins``, behavioural subcircuits that
 are not part of ``make check``. On the hold bench the one that responds in
 3 µs passes, the one that releases 30 µs into a 2.0 V hold fails with 2.0 V,
@@ -358,9 +358,11 @@ of the sizing report's budget. The first sizes of A1 (two 10/40 units a side)
 gave 34.8 mV, because A1's offset was 0.59 mV against the 0.27 mV planned.
 
 The corner table above and the comparison below come from a whole ``signoff
-run`` of the configuration on six cores with the hold and drift benches and
-the fault ratio_cut added, which ``make check`` leaves out for time. In that
-run every row is met on the schematic.
+run`` of the configuration on six cores, the run whose time the corner table
+gives, in which every row that it benches is met on the schematic and every
+fault is caught. The drift bench is
+left out of ``make check`` for time; its figure comes from the bench's three
+decks as signoff wrote them, run by hand with the same cells and options.
 
 ==============  ==========================================  =================================
 Row             SG13G2 worst (corner)                       SKY130 worst (corner)
@@ -369,16 +371,16 @@ trip_fall       2.843 V (ss_cold, 125 °C), low 2.800 V      2.786 V (ff_hot, 12
 trip_sigma      22.5 mV (40 samples)                        12.1 mV (40 samples)
 hysteresis      70.8 mV (ff_hot, 125 °C)                    75.4 mV (ff_hot, 125 °C)
 iq              4.57 µA (ff_hot, 125 °C)                    2.58 µA (ff_hot, 125 °C)
-delay           3.05 µs (ss_cold, 27 °C)                    2.59 µs (ss_cold, -40 °C)
-ramp_release    2.895 V (tt, 50 fF, 10 ms)                  2.878 V (ff_hot, 1 pF, 10 ms)
-ramp_low        0.100 V (ss_cold, 50 fF, 100 µs)            0.077 V (tt, 1 pF, 1 ms)
-npn_vce         0.681 V (ss_cold, -40 °C)
-hold_low        0.099 V (ff_hot, -40 °C)                    0.098 V (tt, 27 °C)
-release_delay   40.8 to 131.0 µs                            79.3 to 111.9 µs
+delay           3.41 µs (ss_cold, -40 °C)                   2.59 µs (ss_cold, -40 °C)
+ramp_release    2.894 V (tt, 1 pF, 10 ms)                   2.878 V (ff_hot, 1 pF, 10 ms)
+ramp_low        0.099 V (ff_hot, 50 fF, 10 µs)              0.077 V (tt, 1 pF, 1 ms)
+npn_vce         0.664 V (ss_cold, -40 °C)
+hold_low        0.0998 V (ss_cold, -40 °C)                  0.098 V (tt, 27 °C)
+release_delay   40.8 to 131.1 µs                            79.3 to 111.9 µs
 startup_vref    1.026 to 1.041 V                            1.223 to 1.230 V
-startup_settle  82.5 µs (ss_cold, -40 °C)                   46.9 µs (ss_cold, -40 °C)
+startup_settle  81.8 µs (ss_cold, -40 °C)                   46.9 µs (ss_cold, -40 °C)
 drift           83.4 ppm/°C (ss_cold)                       27.7 ppm/°C (ss_cold)
-leakage_total   0.00032 µA (ff_hot, 125 °C)                 0.0019 µA (ff_hot, 125 °C)
+leakage_total   0.00030 µA (ff_hot, 125 °C)                 0.0019 µA (ff_hot, 125 °C)
 ==============  ==========================================  =================================
 
 The SKY130 column is that of its own last ``signoff run``. A ramp_low figure
@@ -387,37 +389,46 @@ tt and 27 °C the block draws 2.20 µA against the 1.9 µA of the budget, mostly
 through the PTAT copy of four units that the comparator needs for its speed.
 The release delay at -40 °C is longer than on SKY130, because after the step
 to 3.3 V the core has to finish its start-up before the release current is
-at its value. The drift is three times SKY130's and stays within the stretch
-limit of 150 ppm/°C.
+at its value. The delay at ss and -40 °C is 3.41 µs with the start-up sink of
+0.5/8, against 2.88 µs with the sink of 2/8; at the other eight points it
+moved by less than 0.02 µs. The drift is three times SKY130's and stays
+within the stretch limit of 150 ppm/°C (62.9 ppm/°C at tt and 54.4 at ff).
 
-Every fault is caught on SG13G2 as on SKY130. hysteresis_short leaves 0.98 to
-2.24 mV of hysteresis and no_startup leaves VREF between -0.06 and 4.9 mV,
-and both are in ``make check``. ratio_cut reads trip_fall at 3.3 V at eight
-of the nine points, because the block is never released, but with no ΔVBE the
-start-up oscillates at -40 °C, and the trip run at ss and -40 °C had not
-finished after the 30 minutes that signoff allows a run. The fault check
-failed there, so the fault stays out of the configuration. The 24-tile array alone meets the bipolar_ratio row
+Every fault is caught on SG13G2 as on SKY130, and all three are in ``make
+check``. hysteresis_short leaves 0.98 to 2.24 mV of hysteresis, no_startup
+leaves VREF between -0.06 and 4.9 mV, and ratio_cut reads trip_fall at 3.3 V
+at all nine points, because with no ΔVBE the block is never released. Before
+the start-up sink was narrowed, the start-up oscillated with that dead core at
+-40 °C and the trip run at ss and -40 °C did not finish in the 30 minutes that
+signoff allows a run (Start-up and loop stability on SG13G2, below). The 24-tile array alone meets the bipolar_ratio row
 on its schematic at every corner and temperature with 1.012 to 1.041
 (``signoff/prims_sg13g2.toml``, bench ``benches/dvbe_npn.sp``).
 
 ========  ====  ==================  ==================
 Bench     Runs  Mean per run (s)    Range (s)
 ========  ====  ==================  ==================
-trip      49    35.2                27 to 126
-ramp      24    34.4                11 to 127
-hold      9     265.4               104 to 802
-release   9     17.9                13 to 26
-startup   9     12.1                8 to 18
-iq        9     27.6                6 to 108
-delay     9     32.2                10 to 115
-vce       9     30.2                9 to 109
-drift     3     192.7               113 to 278
-leakage   1     9                   9
+trip      49    32.0                27 to 36
+ramp      24    17.2                11 to 30
+hold      9     135.9               108 to 161
+release   9     16.2                13 to 19
+startup   9     9.8                 6 to 14
+iq        9     8.4                 6 to 11
+delay     9     13.7                11 to 16
+vce       9     10.1                8 to 12
+leakage   1     8                   8
+drift     3     107.0               105 to 110
 ========  ====  ==================  ==================
 
 The times are those of the whole run above on six cores, from the writing of
-each deck to the end of its log. The first runs of each bench shared the
-machine with more runs than later ones, which gives the long tails.
+each deck to the end of its log, and for drift those of its three decks run
+by hand one after another on one core. The 128 runs of the specification took
+3738 s of CPU, and the ngspice processes of the whole run, faults included,
+73.6 minutes. Before the start-up sink was narrowed the same benches took
+35.2 s a trip run, 265.4 s a hold run (104 to 802 s) and up to 127 s for a
+run at -40 °C of the other benches. A largest step of 20 µs in place of 5 µs
+on the trip bench took about two fifths off its CPU time, but runs stalled
+(time step too small) in three of its 49 runs and in the faults' trip runs,
+so the bench keeps 5 µs.
 
 Core-only Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~
@@ -492,9 +503,10 @@ converge on the kit's models, so the study takes it from a transient power-up
 (``optran``). The dominant pole is O1 with its 24 units of o1_cap, and the
 phase falls fast above about 10 kHz, with 50 ° of lag beyond the dominant pole
 at 20 kHz, so the loop cannot be made much faster by a smaller o1_cap. The
-table was taken with the start-up's earlier sizes. With the final sizes
-(startup_source 0.3/10, kick 0.42/8) the study at tt and 27 °C gives 68.1 dB,
-12.4 kHz and 58.3 °; the other corners were not run again.
+table was taken with the start-up's earlier sizes. With startup_source 0.3/10
+and kick 0.42/8 the study at tt and 27 °C gave 68.1 dB, 12.4 kHz and 58.3 °,
+and with the final sizes (startup_sink 0.5/8 as well) 68.6 dB, 13.1 kHz and
+57.5 °; the other corners were not run again.
 
 =======  =========  ==============  ===========  ==============
 Corner   Temp (°C)  DC gain (dB)    Unity (kHz)  Phase margin

@@ -31,12 +31,12 @@ No.    Finding                                                      Severity  St
 7      The ratio fault could void the trip run                      moderate  fault ratio_cut caught by trip_fall at 3.3 V at every corner and temperature of both kits in CI
 8      The switch kick could make the comparator chatter            moderate  schematic rows fall_edges and rise_edges met on both kits (one edge each way); kick measured on SKY130 only
 9      A VBE sweep at fixed current misses the real core current    moderate  swept at the core current; SKY130 VREF at -40 and 125 °C within 5 mV of the sizing in ``tests/test_bor33.py``; open on SG13G2
-S1     A low or missing VREF reads as a good supply                 serious   SKY130 schematic: hold_low at most 0.098 V at every level; SG13G2 at most 0.099 V in a run outside CI, ``bor33_sg13g2:spec:hold_low``
+S1     A low or missing VREF reads as a good supply                 serious   schematic hold_low at every level at most 0.098 V on SKY130 and 0.0998 V on SG13G2, both in CI
 S2     The release delay has no value, measurement or limit         moderate  schematic release delay 79.3 to 111.9 µs (SKY130) and 40.8 to 131.0 µs (SG13G2); open for the Verilog model and datasheet
 2.1    hold_low measured the response, not the hold, after a fall   serious   hold bench with the window from RESET_N below 0.1 V; met on both schematics in CI, stand-ins in ``make standins``
 2.2    With the hold path, the ratio fault left no trip figure      serious   ratio_cut fails trip_fall at 3.3 V on both kits in CI
 2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 0.04 mV against a 34 mV step (``make kick``), one edge each way
-2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 5.3 s a run; SG13G2: a trip run 35 s on a loaded machine, hold and drift left out of CI for time
+2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 5.3 s a run; SG13G2: 29 s a run (a trip run 32 s, a hold run 136 s), the drift bench left out of CI for time
 =====  ===========================================================  ========  ======================================================
 
 Findings of the design review
@@ -346,8 +346,8 @@ take the sample before the crossing. On the SKY130 schematic the row is met at
 every corner, temperature and level, and RESET_N is below 0.1 V at most
 0.55 µs after VDD reaches its level. ``make standins`` shows the 3 µs stand-in
 passing and the one that releases at 2.0 V failing with 2.0 V. On the SG13G2
-schematic a run outside CI meets the row with at most 0.099 V, and the row
-stays under ``bor33_sg13g2:spec:hold_low`` while its bench is out of CI.
+schematic the row is met in CI with at most 0.0998 V, and RESET_N is below
+0.1 V at most 1.03 µs after VDD reaches its level.
 
 2.2. Ratio fault under the hold path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -404,5 +404,7 @@ took 4.1 to 4.7 s for trip, 1.1 to 1.9 s for iq, 1.9 to 2.7 s for delay and
 9.2 to 9.6 s for startup. In the whole SKY130 run of the specification, 122
 runs took 648 s of CPU, 5.3 s a run on average, with the hold bench (12
 transients a run) at 12.1 s and the drift bench (7 temperatures a run) at
-14.4 s. The times of each bench are in ``doc/bor33.rst``. SG13G2 is not
-timed.
+14.4 s. On SG13G2 the 128 runs of the specification took 3738 s of CPU,
+29 s a run, with a trip run at 32.0 s and a hold run at 135.9 s; the drift
+bench (about 107 s a run) is left out of CI. The times of each bench are in
+``doc/bor33.rst``.
