@@ -343,9 +343,11 @@ trip σ, and the sizes of every device are in the table SIZES of the
 description.
 
 The kit's models need tighter transient control than SKY130's. The
-configuration sets ``abstol=1e-15``, because the bipolar units run at
+configuration sets ``abstol=1e-16``, because the bipolar units run at
 nanoamperes (at ``1e-14`` one Monte Carlo sample of the trip bench stalled on
-the rising ramp once the start-up sink was 0.5/8), and ``chgtol=1e-17 trtol=1``, without which runs stall with a
+the rising ramp once the start-up sink was 0.5/8; at ``1e-15`` and ``1e-16``
+every run of the configuration passed, at ``1e-16`` in about 4 % less time),
+and ``chgtol=1e-17 trtol=1``, without which runs stall with a
 time step too small where the Schmitt trigger regenerates or the core closes
 its loop. With ``chgtol=1e-16`` two of the 40 Monte Carlo samples of the trip
 bench still stalled on the rising ramp, and ``trtol=3`` or the KLU solver
@@ -421,9 +423,8 @@ drift     3     107.0               105 to 110
 
 The times are those of the whole run above on six cores, from the writing of
 each deck to the end of its log, and for drift those of its three decks run
-by hand one after another on one core. The 128 runs of the specification took
-3738 s of CPU, and the ngspice processes of the whole run, faults included,
-73.6 minutes. Before the start-up sink was narrowed the same benches took
+by hand one after another on one core. The 128 runs of the specification add
+up to 3738 s, and the whole run, faults included, took 73.6 minutes of CPU. Before the start-up sink was narrowed the same benches took
 35.2 s a trip run, 265.4 s a hold run (104 to 802 s) and up to 127 s for a
 run at -40 °C of the other benches. A largest step of 20 µs in place of 5 µs
 on the trip bench took about two fifths off its CPU time, but runs stalled
@@ -559,8 +560,9 @@ ff and 125 °C VREF still moved by 70 and 30 mV over the last 60 µs of the
 settles in 81.8 µs at ss and -40 °C, against 82.5 µs with the sink of 2/8, and
 the sink's share in the leakage rows falls. The oscillation had also slowed
 the hold bench, whose falls leave the core without its loop at a low supply:
-its run at ss and -40 °C, alone on one core, took 145 s in place of 802 s, a
-fall 2,200 accepted time points in place of 15,900.
+its run at ss and -40 °C took 145 s alone on one core, where it had taken
+802 s in a whole run on six cores, and a fall took 2,200 accepted time points
+in place of 15,900.
 
 From a supply that rises in 10 µs the core settles later than from the zero
 state. ``python -m studies.powerup`` runs the block alone on the models and

@@ -404,7 +404,7 @@ took 4.1 to 4.7 s for trip, 1.1 to 1.9 s for iq, 1.9 to 2.7 s for delay and
 9.2 to 9.6 s for startup. In the whole SKY130 run of the specification, 122
 runs took 648 s of CPU, 5.3 s a run on average, with the hold bench (12
 transients a run) at 12.1 s and the drift bench (7 temperatures a run) at
-14.4 s. On SG13G2 the 128 runs of the specification took 3738 s of CPU,
+14.4 s. On SG13G2 the 128 runs of the specification add up to 3738 s,
 29 s a run, with a trip run at 32.0 s and a hold run at 135.9 s; the drift
 bench (about 107 s a run) is left out of CI. The times of each bench are in
 ``doc/bor33.rst``.
