@@ -41,8 +41,7 @@ SIZES = {
         "bias_unit": (4, 10),
         "sense_units": 6,
         "pullup": (0.3, 200),
-        # the sink is a quarter of the diode: at equal sizes the start-up loop (SU, sink, PG, sense copy, kick)
-        # had a gain of 24 and oscillated whenever the core did not hold itself (doc/bor33.rst, Start-up and loop stability on SG13G2)
+        # sink at a quarter of the diode, so that the start-up loop settles when the core does not hold itself
         "startup_diode": (2, 8), "startup_sink": (0.5, 8), "startup_source": (0.3, 10), "kick": (0.42, 8),
         "comparator_pair": (10, 4, 2),
         "comparator_load": (4, 16),
