@@ -235,13 +235,20 @@ junctions of SG13G2 a reverse current of their own and adds an avalanche
 current at the drain. Over the six off devices these come to 0.013 nA, about
 4 % of their channel current, and the rows leave them out as on SKY130.
 
-``tests/test_leakage_hand.py`` compares the channel current of release_hold
-(2/8, gate at 29 mV, drain at 3.3 V) at ff and 125 °C, 0.99 pA in ngspice,
+``tests/test_leakage_hand.py`` runs the leakage bench itself at ff and 125 °C
+on the built netlist of each kit. Its copy of the bench's control section
+prints the gate and drain voltages of release_hold at the end of the run, and
+the test takes the device's size from the netlist and its channel current from
+the bench's ``hold_na``. On SKY130 the device alone at that bias is compared
 with a hand evaluation of the BSIM4 weak-inversion current from the kit's
-model card, 1.46 pA. On SG13G2 the bench reads 31.37 pA for the same device
-(gate at SU, 52.2 mV, drain at 3.30 V). The test runs the device alone at that
-bias, where its source pin carries 31.38 pA, and its drain pin 32.15 pA with
-the drain junction and the avalanche current.
+model card. On SG13G2 the device alone at that bias, with its bulk tied apart
+so that the source pin carries the channel current alone, is compared with
+the bench's figure. On the design of commit 2f6a721 the test's run
+(``pytest -rP tests/test_leakage_hand.py``, which prints the figures) found
+release_hold (2/8) with its gate at 29.4 mV and its drain at 3.30 V on SKY130,
+where the bench and the device alone read 1.00 pA and the hand evaluation
+1.47 pA. On SG13G2 the gate was at 52.2 mV and the drain at 3.30 V, and the
+bench read 31.37 pA against 31.38 pA at the source pin of the device alone.
 
 Switch kick
 -----------
