@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from studies.signoff_run import StudyError, header, ngspice
+from mound.blocks.signoff_run import StudyError, header, ngspice
 
 BODY = """.option method=gear rshunt=1e12 vntol=1e-7 reltol=5e-4
 xdut vdd 0 rst bor33

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from studies.signoff_run import StudyError, header, ngspice
+from mound.blocks.signoff_run import StudyError, header, ngspice
 
 SLOPES_MV_PER_MS = (12.5, 25, 50, 100)
 SPAN_V = 0.26

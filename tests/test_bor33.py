@@ -227,7 +227,7 @@ def test_quieted_keeps_the_mismatch_of_the_kept_instances_only(text):
     models, lines = kit_lines(text)
     quiet = mismatch.quieted(text, block, models, ("divider", "a1_load_in"))
     _, changed = kit_lines(quiet)
-    loud = [line for line in changed if not line.endswith(mismatch.QUIET)]
+    loud = [line for line in changed if not line.endswith(mismatch.QUIET["sky130"])]
     assert len(changed) == len(lines)
     assert len(loud) == 7 + 4
     assert all(line.startswith(("xR", "xa1_load_in_")) for line in loud)

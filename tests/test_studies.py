@@ -1,6 +1,7 @@
 import pytest
 
-from studies import powerup, signoff_run, trip_slope
+from mound.blocks import signoff_run
+from studies import powerup, trip_slope
 
 DECK = """* run at tt, 3.3 V, 27 C
 .lib models.lib mos_tt

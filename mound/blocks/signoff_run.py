@@ -18,10 +18,15 @@ def header(run):
     raise StudyError(f"{Path(run) / 'run.sp'} does not include cells.spice")
 
 
-def ngspice(run, name, text, timeout=3600):
-    """Writes the deck into the run folder and runs it with the .spiceinit that signoff wrote for the configuration."""
+def spice_folder(run):
+    """The folder of the .spiceinit that signoff wrote for the configuration of a run folder."""
+    return Path(run).parents[2] / "spice"
+
+
+def ngspice(run, name, text, timeout=3600, init=None):
+    """Writes the deck into a folder and runs it with the .spiceinit of a signoff run, by default the folder's own."""
     run = Path(run)
-    init = run.parents[2] / "spice"
+    init = Path(init) if init else spice_folder(run)
     if not (init / ".spiceinit").exists():
         raise StudyError(f"no .spiceinit in {init}")
     (run / name).write_text(text)
