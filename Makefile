@@ -5,7 +5,7 @@ KITS := sky130 sg13g2
 CONFIGS := prims_sky130 prims_sg13g2 bor33_sky130 bor33_sg13g2
 GDS := build/sky130/gds
 
-.PHONY: all gds views sizing bor33-doc kick mismatch core-mc standins layout-checks test signoff pending check clean
+.PHONY: all gds views sizing bor33-doc kick mismatch core-mc standins ledger layout-checks test signoff pending check clean
 
 all: gds
 
@@ -53,6 +53,10 @@ core-mc: $(VENV)/installed
 # the hold bench on stand-in detectors that must pass and fail
 standins:
 	python3 tests/cases/standins/check_standins.py
+
+# CPU seconds of the ngspice runs of the last signoff run of each configuration, into doc/cpu_ledger.rst
+ledger: $(VENV)/installed
+	$(PY) -m mound.ledger $(CONFIGS)
 
 layout-checks: gds
 	$(PY) -m mound.checks centroid $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds

@@ -15,6 +15,8 @@ A fresh machine needs only this clone and the tools below on PATH:
 
 `make sizing` runs the sizing again and rewrites the data files and `doc/sizing.rst`, which are committed. It takes about a minute. `make bor33-doc` rewrites the device table and operating point of bor33 in `doc/bor33_sky130.rst`, `make kick` measures the charge kick of the hysteresis switch at TAP at three corners, `make mismatch` runs the Monte Carlo of the trip once for each line of the mismatch budget, `make core-mc` runs the 40-sample Monte Carlo of VREF with the SG13G2 core alone, and `make standins` runs the hold and ramp benches on stand-in detectors. The scripts in `studies/` (loop gain, power-up, slope of the trip ramp) are run by hand as `python -m studies.NAME`. None of these is part of `make check`.
 
+`make ledger` writes `doc/cpu_ledger.rst`, the CPU seconds of the ngspice runs of the last `signoff run` of each configuration, per bench and per fault, with their totals, read from the run folders in `build/signoff`. A run's time is taken from the creation of its log to the last write of it, which is its CPU time only while no core of the machine is oversubscribed. The command fails when a configuration has no finished run there, and `make ledger CONFIGS="prims_sky130 bor33_sky130"` narrows it to the configurations named. It is not part of `make check` either.
+
 The primitives and their measured figures are described in `doc/primitives.rst`, the sizing in `doc/sizing.rst`, the block in `doc/bor33.rst`, and the findings of the design reviews with their status in `doc/design_review.rst`.
 
 ## Sign-off
