@@ -50,7 +50,7 @@ mismatch: gds
 core-mc: $(VENV)/installed
 	$(PY) -m studies.core_mc --samples 40
 
-# the hold bench on stand-in detectors that must pass and fail
+# the hold, ramp and drift benches on stand-in detectors that must pass and fail
 standins:
 	python3 tests/cases/standins/check_standins.py
 

@@ -187,10 +187,96 @@ ff_hot   99.8           89.3           79.3
 Drift
 -----
 
-The drift bench finds the falling trip at -40, -10, 27, 50, 75, 100 and
-125 °C in one run. The box-method drift is 26.9 ppm/°C at tt, 27.7 at ss and
-25.6 at ff, against the stretch limit of 150 ppm/°C, with the same caveat on
-the resistor's temperature coefficient.
+The drift bench raises VDD to 3.3 V in 10 µs, holds it until 500 µs, lowers
+it to 2.89 V in 10 µs and then ramps it down to 2.74 V at 100 mV/ms. One run
+does this at -40, -10, 27, 75 and 125 °C and gives the box-method drift of the
+five falling trips, (max − min) / (mean × 165 °C). A temperature at which
+RESET_N is still low when the fall starts, or at which the trip lies above
+2.88 V or is not reached by 2.74 V, is an error and leaves the run without a
+figure. The response delay at 100 mV/ms lowers every trip by about 2 mV
+(Slope of the trip ramp, above).
+
+The box-method drift is 26.8 ppm/°C at tt, 27.4 at ss and 24.8 at ff on
+SKY130, against the stretch limit of 150 ppm/°C, with the same caveat on the
+resistor's temperature coefficient. The trips below come from ``signoff sim
+signoff/bor33_sky130.toml drift --schematic`` and the same command on
+``signoff/bor33_sg13g2.toml``. On SKY130 the trip peaks near 27 °C and is
+lowest at 125 °C. On SG13G2 it rises with temperature, by 2 to 4 mV from -40
+to 75 °C and by 22 to 35 mV from there to 125 °C, where VREF rises by 8 to
+13 mV.
+
+=======  =======  =======  =======  =======  =======  =======  ========
+Kit      Corner   -40 °C   -10 °C   27 °C    75 °C    125 °C   ppm/°C
+=======  =======  =======  =======  =======  =======  =======  ========
+SKY130   tt       2.79244  2.79676  2.79845  2.79507  2.78609  26.82
+SKY130   ss_cold  2.79474  2.79901  2.80050  2.79739  2.78787  27.38
+SKY130   ff_hot   2.78966  2.79415  2.79604  2.79312  2.78460  24.83
+SG13G2   tt       2.79794  2.79827  2.79869  2.79976  2.82704  62.88
+SG13G2   ss_cold  2.80234  2.80323  2.80434  2.80636  2.84102  83.37
+SG13G2   ff_hot   2.80105  2.80183  2.80279  2.80454  2.82626  54.43
+=======  =======  =======  =======  =======  =======  =======  ========
+
+RESET_N is released 125 to 205 µs after the start on SKY130 and 135 to 298 µs
+on SG13G2 (ss and -40 °C), so at least 200 µs before the fall.
+``make standins`` runs the bench on a stand-in detector whose trip is set per
+case as a line or a parabola in temperature. A line of 148 ppm/°C passes and
+one of 152 ppm/°C fails, rising or falling with temperature, and a parabola
+of 152 ppm/°C fails with its peak or its valley at 27 °C, where the end points
+alone would give about 81 ppm/°C. A trip at 2.879 V or 2.742 V gives a figure,
+and one at 2.882 V or 2.739 V, or a detector that never releases, leaves none.
+
+Length of the bench
+~~~~~~~~~~~~~~~~~~~
+
+The bench first ran seven temperatures (50 and 100 °C as well) and a fall from
+2.93 to 2.65 V, which took about 107 s a run on one core on SG13G2. It was
+shortened to fit the CI time. On SG13G2 that deck, run to 10 µs, to 500 µs and
+to its end at each corner and at -40, 27 and 125 °C, spends 17 % of the
+solver's iterations on the 10 µs power-up, 41 % on the start-up and the hold
+and 42 % on the fall. A temperature takes 850 to 1,450 accepted time points
+before 500 µs, most of them in the power-up, the start-up and the release of
+RESET_N. The trip takes about 400 to 500 more within 20 µs of it (at tt and
+-40 and 125 °C), with steps far below 1 µs, and the rest of the fall runs at
+the largest step of 5 µs. Only the count of temperatures, the length of the
+ramp and the largest step therefore shorten a run much.
+
+* The box figure takes the highest and the lowest trip. Over the seven
+  temperatures these lie at 27 and 125 °C on SKY130 and at -40 and 125 °C on
+  SG13G2 at every corner, so any five temperatures that include -40, 27 and
+  125 °C give the same spread, and only the mean moves. On the seven trips of
+  the old runs the five of the bench give the figure within 0.05 % on both
+  kits. A fourth-order fit to the SKY130 trips puts the peak at 23 to 27 °C.
+* The ramp from 2.89 to 2.74 V reaches about 45 mV past the trips of both kits
+  (2.784 to 2.841 V) and lasts 1.5 ms in place of 2.8 ms.
+* A largest step of 10 µs took 3 to 5 % fewer iterations on SG13G2 but raised
+  the SKY130 figure by 3.7 to 5.4 %, and 200 mV/ms took 4 % fewer iterations on
+  SG13G2 at ss and raised the figure by 1.7 % there and by 0.3 to 5.1 % on
+  SKY130, so the bench keeps 5 µs and 100 mV/ms.
+* The last 200 µs of the hold take 2 to 3 % of the time points, so the fall
+  still starts at 500 µs, at least 200 µs after the latest release.
+
+On SG13G2 every trip that both benches measure agrees within 0.01 mV. On
+SKY130 the trips move by up to 0.4 mV when the ramp or the largest step
+changes, and the figure does not settle as the step shrinks. The new bench
+gives 24.83 to 25.69 ppm/°C at ff with largest steps of 0.5, 1, 2 and 5 µs,
+and the old one 25.58 at 1 µs, so the fall of the ff figure from 25.63 to
+24.83 ppm/°C lies within that spread.
+
+=======  =======  ===============  ===============  ================  ================
+Kit      Corner   Before (ppm/°C)  After (ppm/°C)   Before (s a run)  After (s a run)
+=======  =======  ===============  ===============  ================  ================
+SKY130   tt       26.86            26.82            15.9              10.1
+SKY130   ss_cold  27.73            27.38            19.3              10.8
+SKY130   ff_hot   25.63            24.83            15.8              9.2
+SG13G2   tt       62.90            62.88            126.9             78.9
+SG13G2   ss_cold  83.41            83.37            121.9             70.7
+SG13G2   ff_hot   54.44            54.43            103.6             71.4
+=======  =======  ===============  ===============  ================  ================
+
+The times are wall times of the old and the new deck run side by side on one
+core each, on a machine loaded by other runs, in the run folders of ``signoff
+sim``. The new deck takes 32 to 33 % fewer solver iterations on SG13G2 and 36
+to 41 % fewer on SKY130.
 
 Leakage at 125 °C
 -----------------
@@ -285,14 +371,18 @@ release  9     2.1                 1.6 to 2.5
 startup  9     9.1                 8.7 to 9.3
 iq       9     1.9                 1.7 to 2.2
 delay    9     2.5                 2.0 to 2.9
-drift    3     14.4                13.9 to 15.1
+drift    3     11.5                9.8 to 14.9
 leakage  1     1.7                 1.7
 =======  ====  ==================  ==================
 
 The trip bench's 49 runs hold 40 Monte Carlo samples at tt. A hold run holds
-12 transients and a drift run 7. The longest trip run is a sample whose first
+12 transients and a drift run 5. The longest trip run is a sample whose first
 transient left the physical range and was repeated with a shorter step. The
-faults add 27 runs. The 122 runs of the specification take 648 s of CPU.
+faults add 27 runs. The 122 runs of the specification took 648 s of CPU with
+the earlier drift bench of seven temperatures. The drift line comes from a
+later ``signoff run signoff/bor33_sky130.toml -j 2`` with the bench of five
+temperatures, on a machine loaded by other runs, in which a trip run took
+7.2 s on average against the 5.0 s above.
 
 Mismatch
 --------
@@ -362,9 +452,9 @@ gave 34.8 mV, because A1's offset was 0.59 mV against the 0.27 mV planned.
 The corner table above and the comparison below come from a whole ``signoff
 run`` of the configuration on six cores, the run whose time the corner table
 gives, in which every row that it benches is met on the schematic and every
-fault is caught. The drift bench is
-left out of ``make check`` for time; its figure comes from the bench's three
-decks as signoff wrote them, run by hand with the same cells and options.
+fault is caught. That run predates the drift bench in the configuration, so
+the drift figures come from ``signoff sim signoff/bor33_sg13g2.toml drift
+--schematic -j 2`` with the same cells and options.
 
 ==============  ==========================================  =================================
 Row             SG13G2 worst (corner)                       SKY130 worst (corner)
@@ -381,7 +471,7 @@ hold_low        0.0998 V (ss_cold, -40 °C)                  0.098 V (tt, 27 °C
 release_delay   40.8 to 131.1 µs                            79.3 to 111.9 µs
 startup_vref    1.026 to 1.041 V                            1.223 to 1.230 V
 startup_settle  81.8 µs (ss_cold, -40 °C)                   46.9 µs (ss_cold, -40 °C)
-drift           83.4 ppm/°C (ss_cold)                       27.7 ppm/°C (ss_cold)
+drift           83.4 ppm/°C (ss_cold)                       27.4 ppm/°C (ss_cold)
 leakage_total   0.00030 µA (ff_hot, 125 °C)                 0.0019 µA (ff_hot, 125 °C)
 ==============  ==========================================  =================================
 
@@ -418,13 +508,16 @@ iq        9     8.4                 6 to 11
 delay     9     13.7                11 to 16
 vce       9     10.1                8 to 12
 leakage   1     8                   8
-drift     3     107.0               105 to 110
+drift     3     77.3                72.8 to 83.2
 ========  ====  ==================  ==================
 
 The times are those of the whole run above on six cores, from the writing of
-each deck to the end of its log, and for drift those of its three decks run
-by hand one after another on one core. The 128 runs of the specification add
-up to 3738 s, and the whole run, faults included, took 73.6 minutes of CPU. Before the start-up sink was narrowed the same benches took
+each deck to the end of its log. The drift line is that of ``signoff sim
+signoff/bor33_sg13g2.toml drift --schematic -j 2`` with the bench of five
+temperatures, on a machine loaded by other runs; the earlier bench of seven
+temperatures took 105 to 110 s a run on one core (Drift, above). The 128 runs
+of the specification add up to 3738 s, and the whole run, faults included,
+took 73.6 minutes of CPU, both without the drift bench. Before the start-up sink was narrowed the same benches took
 35.2 s a trip run, 265.4 s a hold run (104 to 802 s) and up to 127 s for a
 run at -40 °C of the other benches. A largest step of 20 µs in place of 5 µs
 on the trip bench took about two fifths off its CPU time, but runs stalled

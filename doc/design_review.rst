@@ -36,7 +36,7 @@ S2     The release delay has no value, measurement or limit         moderate  sc
 2.1    hold_low measured the response, not the hold, after a fall   serious   hold bench with the window from RESET_N below 0.1 V; met on both schematics in CI, stand-ins in ``make standins``
 2.2    With the hold path, the ratio fault left no trip figure      serious   ratio_cut fails trip_fall at 3.3 V on both kits in CI
 2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 0.04 mV against a 34 mV step (``make kick``), one edge each way
-2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 5.3 s a run; SG13G2: 29 s a run (a trip run 32 s, a hold run 136 s), the drift bench left out of CI for time
+2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 5.3 s a run; SG13G2: 29 s a run (a trip run 32 s, a hold run 136 s), the drift bench in CI with five temperatures and a shorter fall
 =====  ===========================================================  ========  ======================================================
 
 Findings of the design review
@@ -406,5 +406,6 @@ runs took 648 s of CPU, 5.3 s a run on average, with the hold bench (12
 transients a run) at 12.1 s and the drift bench (7 temperatures a run) at
 14.4 s. On SG13G2 the 128 runs of the specification add up to 3738 s,
 29 s a run, with a trip run at 32.0 s and a hold run at 135.9 s; the drift
-bench (about 107 s a run) is left out of CI. The times of each bench are in
-``doc/bor33.rst``.
+bench took about 107 s a run and was left out of CI until it was cut to
+five temperatures and a shorter fall, with a third fewer solver iterations.
+The times of each bench are in ``doc/bor33.rst``.

@@ -1,4 +1,4 @@
-"""Runs the hold and ramp benches on the stand-in detectors of this folder with plain ngspice and prints each verdict."""
+"""Runs the hold, ramp and drift benches on the stand-in detectors of this folder with plain ngspice and prints each verdict."""
 import re
 import subprocess
 import sys
@@ -6,6 +6,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 HERE = Path(__file__).resolve().parent
+
+
+def drift(trip_27, trip_slope, trip_bow):
+    return {"trip_27": trip_27, "trip_slope": trip_slope, "trip_bow": trip_bow}
+
+
+# the drift stand-ins trip at trip_27 + trip_slope (T - 27) + trip_bow (T - 27)^2; a slope of 4.14e-4 V/C gives
+# 148 ppm/C and 4.27e-4 V/C 152 ppm/C, and a bow of 7.35e-6 V/C^2 152 ppm/C with its peak or valley at 27 C
+DRIFT = ("trip_ppm", None, 150, 1)
 
 # bench, detector, parameters, figure with its limits, verdict the row must give
 CASES = [
@@ -15,6 +24,17 @@ CASES = [
     ("ramp", "detector_3us", {"tramp": "1m", "cload": "1p"}, ("low_max_v", None, 0.4, 1), "met"),
     ("ramp", "detector_3us", {"tramp": "1m", "cload": "1p"}, ("release_v", 2.69, None, 1), "met"),
     ("ramp", "detector_releases_at_1v", {"tramp": "1m", "cload": "1p"}, ("release_v", 2.69, None, 1), "missed"),
+    ("drift", "detector_drift", drift(2.80, 4.14e-4, 0), DRIFT, "met"),
+    ("drift", "detector_drift", drift(2.80, 4.27e-4, 0), DRIFT, "missed"),
+    ("drift", "detector_drift", drift(2.80, -4.14e-4, 0), DRIFT, "met"),
+    ("drift", "detector_drift", drift(2.80, -4.27e-4, 0), DRIFT, "missed"),
+    ("drift", "detector_drift", drift(2.84, 0, -7.35e-6), DRIFT, "missed"),
+    ("drift", "detector_drift", drift(2.76, 0, 7.35e-6), DRIFT, "missed"),
+    ("drift", "detector_drift", drift(2.879, 0, 0), DRIFT, "met"),
+    ("drift", "detector_drift", drift(2.882, 0, 0), DRIFT, "not measured"),
+    ("drift", "detector_drift", drift(2.742, 0, 0), DRIFT, "met"),
+    ("drift", "detector_drift", drift(2.739, 0, 0), DRIFT, "not measured"),
+    ("drift", "detector_drift", drift(3.4, 0, 0), DRIFT, "not measured"),
 ]
 
 
@@ -41,11 +61,12 @@ def verdict(log, figure):
 
 def main():
     failures = 0
-    for bench, detector, params, figure, expected in CASES:
-        log = run(bench, detector, params, ROOT / "build" / "standins" / f"{bench}_{detector}_{figure[0]}")
+    for index, (bench, detector, params, figure, expected) in enumerate(CASES):
+        log = run(bench, detector, params, ROOT / "build" / "standins" / f"{index:02d}_{bench}_{detector}_{figure[0]}")
         found, values = verdict(log, figure)
-        shown = ", ".join(f"{value:.3g}" for value in values) or "none"
-        print(f"{bench} on {detector}: {figure[0]} {found} ({shown}), expected {expected}")
+        shown = ", ".join(f"{value:.4g}" for value in values) or "none"
+        setting = " ".join(f"{name}={value}" for name, value in params.items())
+        print(f"{bench} on {detector} {setting}: {figure[0]} {found} ({shown}), expected {expected}")
         failures += found != expected
     print(f"{len(CASES) - failures} passed, {failures} failed")
     return 1 if failures else 0
