@@ -101,8 +101,9 @@ Figures at each corner
 
 Every binding row of the specification and every row of the project's own is
 met on the schematic at every corner and temperature, and at every tramp and
-cload of the ramp rows. The 40-sample trip σ at tt is 12.1 mV against the
-25 mV allowed. Every row waits for the block's layout, because it must also
+cload of the ramp rows. The trip σ at tt is 12.1 mV over 40 samples (seeds 1
+to 40) against the 25 mV allowed, and other seed sets give more (Mismatch,
+below). Every row waits for the block's layout, because it must also
 hold on the extracted netlist. The table gives, at each corner, the figure
 nearest the row's limit.
 
@@ -382,26 +383,27 @@ drift    3     11.5                9.8 to 14.9
 leakage  1     1.7                 1.7
 =======  ====  ==================  ==================
 
-The trip bench's 49 runs hold 40 Monte Carlo samples at tt. A hold run holds
-12 transients and a drift run 5. The longest trip run is a sample whose first
-transient left the physical range and was repeated with a shorter step. The
-faults add 27 runs. The 122 runs of the specification took 648 s of CPU with
-the earlier drift bench of seven temperatures. The drift line comes from a
-later ``signoff run signoff/bor33_sky130.toml -j 2`` with the bench of five
-temperatures, on a machine loaded by other runs, in which a trip run took
-7.2 s on average against the 5.0 s above.
+The trip bench's 49 runs hold 40 Monte Carlo samples at tt (seeds 1 to 40). A
+hold run holds 12 transients and a drift run 5. The longest trip run is a
+sample whose first transient left the physical range and was repeated with a
+shorter step. The faults add 27 runs. The 122 runs of the specification took
+648 s of CPU with the earlier drift bench of seven temperatures. The drift
+line comes from a later ``signoff run signoff/bor33_sky130.toml -j 2`` with
+the bench of five temperatures, on a machine loaded by other runs, in which a
+trip run took 7.2 s on average against the 5.0 s above.
 
 Mismatch
 --------
 
-``python -m mound.blocks.mismatch sky130`` runs the trip bench at tt and
-27 °C with 40 samples (seeds 1 to 40) once for each line of the mismatch
-budget, with the mismatch of every device outside that line switched off, and
-once with all of it. The SKY130 model cards divide every mismatch term by
-the square root of the instance parameter ``mult`` and use it nowhere else, so
-the run gives each device outside the line a ``mult`` of 10¹² and leaves its
-DC behaviour unchanged. The budget is that of the sizing report. The run is
-not part of ``make check``.
+The first form of ``python -m mound.blocks.mismatch sky130`` ran the trip
+bench at tt and 27 °C with 40 samples (seeds 1 to 40) once for each line of
+the mismatch budget, with the mismatch of every device outside that line
+switched off, and once with all of it. The table gives its figures. The SKY130
+model cards divide every mismatch term by the square root of the instance
+parameter ``mult`` and use it nowhere else, so the run gives each device
+outside the line a ``mult`` of 10¹² and leaves its DC behaviour unchanged. The
+budget is that of the sizing report, whose device spreads come from runs of
+200 instances with seed 11. The run is not part of ``make check``.
 
 ==================  ==============  ===========
 Line                Simulated (mV)  Budget (mV)
@@ -414,16 +416,26 @@ Comparator offset   3.75            2.37
 All                 12.07           15.74
 ==================  ==============  ===========
 
-The 40-sample trip σ of ``signoff run`` is 12.1 mV, the same figure as the
-run with all mismatch. A1 sets most of the spread, as planned. The comparator
-gives 1.6 times its budget line, because its input pair is two 10/4 units a
-side (80 µm²) where the plan assumed 20/10 (200 µm²). A pair of 200 µm² was
-tried and gave 12.0 mV of trip σ, but it loads TAP, whose source resistance is
-about 2 MΩ, and the delay at ss and -40 °C rose from 2.6 to 4.0 µs against
-the 5 µs limit. The root sum of squares of the lines is 15.4 mV against
-12.1 mV for the whole. Each σ of 40 samples carries about 11 % of sampling
-error, and lines that are independent in the model are not uncorrelated in 40
-samples.
+The trip σ of ``signoff run`` over the same seeds is 12.1 mV, the same figure
+as the run with all mismatch. A1 sets most of the spread, as planned. The
+comparator gives 1.6 times its budget line, because its input pair is two 10/4
+units a side (80 µm²) where the plan assumed 20/10 (200 µm²). A pair of 200
+µm² was tried and gave 12.0 mV of trip σ over seeds 1 to 40, but it loads TAP,
+whose source resistance is about 2 MΩ, and the delay at ss and -40 °C rose
+from 2.6 to 4.0 µs against the 5 µs limit. The root sum of squares of the
+lines is 15.4 mV against 12.1 mV for the whole. Each σ of 40 samples carries
+about 11 % of sampling error, and lines that are independent in the model are
+not uncorrelated in 40 samples.
+
+The study now runs the whole block through ``signoff sim`` in five sets of 40
+samples (seeds 1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040 and
+40001 to 40040) and gives each σ with its 95 % interval from the chi-square
+distribution. Each line of the budget is run on the falling half of the trip
+bench over 80 samples (seeds 1 to 80). ``python -m mound.blocks.mismatch``
+takes the kit's name, and ``make mismatch`` runs it on SKY130. On SKY130 the
+sets run so far give 12.07 mV (seeds 1 to 40), 17.77 mV (seeds 10001 to
+10040) and 17.87 mV (seeds 20001 to 20040). The sets from 30001 and from 40001
+are still running.
 
 
 bor33 on SG13G2
@@ -452,9 +464,22 @@ stalled in other runs. The configuration's comment lists what was tried.
 
 .. include:: bor33_sg13g2_corners.rst
 
-The 40-sample trip σ is 22.5 mV against the 25 mV allowed, above the 17.6 mV
-of the sizing report's budget. The first sizes of A1 (two 10/40 units a side)
-gave 34.8 mV, because A1's offset was 0.59 mV against the 0.27 mV planned.
+The trip σ over 40 samples (seeds 1 to 40) is 22.5 mV against the 25 mV
+allowed, above the 17.6 mV of the sizing report's budget, whose device spreads
+come from runs of 200 instances with seed 11. The first sizes of A1 (two 10/40
+units a side) gave 34.8 mV over seeds 1 to 40, because A1's offset was 0.59 mV
+(seeds not recorded) against the 0.27 mV planned.
+
+Over 200 samples in the five seed sets of the mismatch study (Mismatch,
+above), the design as it stood gives 21.04 mV, with a 95 % interval of 19.16
+to 23.33 mV, above the design target of 18 mV. The sets give 22.48 mV (seeds
+1 to 40), 16.76 mV (10001 to 10040), 22.03 mV (20001 to 20040), 22.16 mV
+(30001 to 30040) and 21.35 mV (40001 to 40040). On the falling half of the
+trip bench over seeds 1 to 40, A1's offset alone gives 12.90 mV (95 % interval
+10.57 to 16.56 mV) against its budget line of 7.13 mV, and the comparator
+2.91 mV against 2.57 mV. The contribution missing from the budget is that of
+A1's load, NMOS devices of 10/60 in moderate inversion, and A1 is being
+resized.
 
 The corner table above and the comparison below come from a whole ``signoff
 run`` of the configuration on six cores, the run whose time the corner table
@@ -467,7 +492,7 @@ the drift figures come from ``signoff sim signoff/bor33_sg13g2.toml drift
 Row             SG13G2 worst (corner)                       SKY130 worst (corner)
 ==============  ==========================================  =================================
 trip_fall       2.843 V (ss_cold, 125 °C), low 2.800 V      2.786 V (ff_hot, 125 °C), high 2.802 V
-trip_sigma      22.5 mV (40 samples)                        12.1 mV (40 samples)
+trip_sigma      22.5 mV (seeds 1 to 40)                     12.1 mV (seeds 1 to 40)
 hysteresis      70.8 mV (ff_hot, 125 °C)                    75.4 mV (ff_hot, 125 °C)
 iq              4.57 µA (ff_hot, 125 °C)                    2.58 µA (ff_hot, 125 °C)
 delay           3.41 µs (ss_cold, -40 °C)                   2.59 µs (ss_cold, -40 °C)
@@ -549,19 +574,19 @@ other unit ``mm_ok=0``. That changes the numbers the other units draw, so each
 run of the table is a sample of its own. ``make core-mc`` runs the first row
 and is not part of ``make check``.
 
-===================================  ====================  =======  ======  =========
-Run (``python -m studies.core_mc``)  Mismatch              Samples  σ (mV)  Hand (mV)
-===================================  ====================  =======  ======  =========
-``--samples 40``                     every unit            40       6.57    5.72
-``--samples 40 --resistors``         every unit and rhigh  40       6.62    5.88
-``--samples 1000``                   every unit            1000     5.48    5.72
-``--samples 1000 --mismatch Q1``     Q1 units              1000     5.57    5.45
-``--samples 1000 --mismatch Q2``     Q2 units              1000     1.75    1.74
-``--samples 1000 --resistors``       every unit and rhigh  1000     5.62    5.88
-===================================  ====================  =======  ======  =========
+===================================  ====================  =========  ======  =========
+Run (``python -m studies.core_mc``)  Mismatch              Seeds      σ (mV)  Hand (mV)
+===================================  ====================  =========  ======  =========
+``--samples 40``                     every unit            1 to 40    6.57    5.72
+``--samples 40 --resistors``         every unit and rhigh  1 to 40    6.62    5.88
+``--samples 1000``                   every unit            1 to 1000  5.48    5.72
+``--samples 1000 --mismatch Q1``     Q1 units              1 to 1000  5.57    5.45
+``--samples 1000 --mismatch Q2``     Q2 units              1 to 1000  1.75    1.74
+``--samples 1000 --resistors``       every unit and rhigh  1 to 1000  5.62    5.88
+===================================  ====================  =========  ======  =========
 
-The 40-sample σ of 6.57 mV is 30 % above 5.06 mV and misses the window. The
-1000-sample σ of 5.48 mV lies inside it.
+The σ of 6.57 mV over seeds 1 to 40 is 30 % above 5.06 mV and misses the
+window. The σ of 5.48 mV over seeds 1 to 1000 lies inside it.
 
 The hand value is n·VT·0.1·√((1 + G + 1/ln 8)²/N + (G + 1/ln 8)²/(8N)), with n
 = 1.018 (nf of the card), G = 8.667 (the drawn R2/R1) and N = 24. The term
@@ -569,9 +594,9 @@ The hand value is n·VT·0.1·√((1 + G + 1/ln 8)²/N + (G + 1/ln 8)²/(8N)), w
 same expression with n = 1 and without that term gives 5.35 mV, and the
 review's 24.8 mV equals VT·0.1·(1 + G) with the zero-slope G of 8.60, which is
 the Q1 term of one tile alone. The rows with rhigh add the 1.32 mV of the
-resistor line of the sizing report. With rhigh on, every unit draws the same
-area as without it, and the difference between the two 1000-sample runs has a
-σ of 1.37 mV.
+resistor line of the sizing report (200 instances, seed 11). With rhigh on,
+every unit draws the same area as without it, and the difference between the
+two runs over seeds 1 to 1000 has a σ of 1.37 mV.
 
 ``tests/test_core_mc.py`` sets the area of every Q1 unit, or of every Q2 unit,
 to 1.2 with the mismatch off. VREF moves by -49.05 mV against a hand value of

@@ -1,20 +1,30 @@
 Design review of bor33
 ======================
 
-This page holds the findings of the design review of the bor33 plan and of
-the second review of the same plan. Each finding gives its failing case, its
-severity, the fix and the test or run that must show the fix, and names the
-pending rows that stand for that test until it exists.
+This page holds the findings of three reviews of the bor33 plan. The design
+review gave findings 1 to 9, and 2.1 to 2.4 in a second round on the changed
+plan. The second review, filed as an issue, gave S1 and S2. The third review,
+the design review's third round, measured both schematics on other seeds and
+read the layout plan, and gave 3.1 to 3.6. Each finding gives its failing
+case, its severity, the fix and the test or run that must show the fix, and
+names the pending rows that stand for that test until it exists.
 
 The reviews were worked by hand from the plan (MOUND architecture) and the
-kits' model files. Their figures are hand estimates, and each finding stays
-open until its test has run. Pending keys are those of the project's list of
-open items. A key such as ``bor33_*:spec:iq`` stands for the same row on both
-kits (``bor33_sky130:spec:iq`` and ``bor33_sg13g2:spec:iq``). Where a status
-says that a row is met on the SKY130 schematic, the figures are those of
-``signoff run signoff/bor33_sky130.toml`` on 2026-12-25, listed in
+kits' model files, and their figures are hand estimates, except the trip σ
+figures that the third review took with ``signoff sim`` on the schematics.
+Each finding stays open until its test has run. Pending keys are those of the
+project's list of open items. A key such as ``bor33_*:spec:iq`` stands for the
+same row on both kits (``bor33_sky130:spec:iq`` and ``bor33_sg13g2:spec:iq``).
+Where a status says that a row is met on the SKY130 schematic, the figures are
+those of ``signoff run signoff/bor33_sky130.toml`` on 2026-12-25, listed in
 ``doc/bor33.rst``. Such a row stays on the pending list until the block's
 layout exists, because every row must also hold on the extracted netlist.
+
+Every σ of a Monte Carlo run on this page names its seeds, or says that they
+were not recorded. ``signoff run`` and ``signoff sim --samples 40`` without
+``--seed`` draw seeds 1 to 40 (``.option seed`` set to the sample number), and
+``--seed K`` draws seeds K·10000 + 1 to K·10000 + 40. The budget lines of the
+sizing report come from runs of 200 instances of each device with seed 11.
 
 Summary
 -------
@@ -22,8 +32,8 @@ Summary
 =====  ===========================================================  ========  ======================================================
 No.    Finding                                                      Severity  Status
 =====  ===========================================================  ========  ======================================================
-1      R2 and mirror mismatch reached the trip with a large gain    serious   SKY130 schematic: trip σ 12.1 mV over 40 samples, R2 step test in ``tests/test_bor33.py``; SG13G2 schematic: trip σ 22.5 mV over 40 samples
-2      One SG13G2 tile cannot meet the trip σ row                   serious   SG13G2 schematic with 24 tiles: trip σ 22.5 mV over 40 samples, bipolar_ratio 1.012 to 1.041; core-only VREF σ 6.57 mV over 40 samples, 30 % above 24.8/√24 = 5.06 mV, a miss, and 5.48 mV over 1000 (``make core-mc``)
+1      R2 and mirror mismatch reached the trip with a large gain    serious   SKY130 schematic: trip σ 12.1 mV over seeds 1 to 40, R2 step test in ``tests/test_bor33.py``; SG13G2 schematic: trip σ 22.5 mV over seeds 1 to 40
+2      One SG13G2 tile cannot meet the trip σ row                   serious   SG13G2 schematic with 24 tiles: trip σ 22.5 mV over seeds 1 to 40, bipolar_ratio 1.012 to 1.041; core-only VREF σ 6.57 mV over seeds 1 to 40, 30 % above 24.8/√24 = 5.06 mV, a miss, and 5.48 mV over seeds 1 to 1000 (``make core-mc``)
 3      The current budget left out the resistor tempco              serious   budget lines with their factors in the sizing report; schematic Iq at most 2.58 µA on SKY130 and 4.57 µA on SG13G2, both at ff and 125 °C
 4      The start-up held the core in its zero state                 serious   rows startup_vref and startup_settle met and fault no_startup caught on the schematic of both kits; the SG13G2 power-up from a supply ramp settles in 208 µs at ss and -40 °C (392 µs before the start-up sink was narrowed)
 5      The locked power-down ramp row could not be met              serious   schematic ramp_release at least 2.878 V (SKY130) and 2.895 V (SG13G2), ramp_low at most 0.077 V and 0.100 V, stand-ins in ``make standins``
@@ -37,6 +47,12 @@ S2     The release delay has no value, measurement or limit         moderate  sc
 2.2    With the hold path, the ratio fault left no trip figure      serious   ratio_cut fails trip_fall at 3.3 V on both kits in CI
 2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 0.04 mV against a 34 mV step (``make kick``), one edge each way
 2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 5.3 s a run; SG13G2: 29 s a run (a trip run 32 s, a hold run 136 s), the drift bench in CI with five temperatures and a shorter fall
+3.1    The locked seeds were a lucky draw on SKY130                 moderate  in progress, figures in ``doc/bor33.rst``: ``python -m mound.blocks.mismatch KIT`` (``make mismatch``) gives σ over five sets of 40 (seeds 1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040, 40001 to 40040) with a chi-square 95 % interval, and per budget line over seeds 1 to 80; SKY130 so far 12.07 mV (seeds 1 to 40), 17.77 mV (10001 to 10040), 17.87 mV (20001 to 20040), the other two sets running
+3.2    Extracted netlists lose what the benches probe               serious   open, waits for the block layout (no GDS of bor33 yet); ``bor33_*:spec:*``
+3.3    The SG13G2 trip σ is above the design target                 serious   in progress, A1 being resized; design as it stood, 200 samples in the five sets: 21.04 mV pooled (95 % interval 19.16 to 23.33 mV), sets 22.48, 16.76, 22.03, 22.16, 21.35 mV; per line over seeds 1 to 40: A1 offset 12.90 mV (10.57 to 16.56) against a budget of 7.13 mV, comparator 2.91 against 2.57 mV; missing contribution A1's load (NMOS 10/60, moderate inversion)
+3.4    The CI budget was spent before any layout existed            serious   drift bench back in the SG13G2 configuration (five temperatures, fall 2.89 to 2.74 V); CPU ledger ``doc/cpu_ledger.rst`` from ``make ledger`` (``python -m mound.ledger``), renewed after the final runs
+3.5    The router's layers were the primitives' layers              serious   open, the router is not built; ``mound:router``
+3.6    An ABBA pair σ row cannot fail                               serious   open, the ABBA pair layout is not drawn; ``mound:primitive:abba_pair``
 =====  ===========================================================  ========  ======================================================
 
 Findings of the design review
@@ -62,9 +78,9 @@ architecture, section Mismatch budget.
 The trip_sigma row on both kits must show the fix. In addition, a DC run at one
 point with the Y-side R2 raised by 1 % must move VREF by the hand value within
 30 %. That value is about +9 mV on SKY130, where the first form gave about
-80 mV. On the SKY130 schematic the 40-sample trip σ is 12.1 mV, and the DC run
-moves VREF by 9.0 mV against a hand value of 8.9 mV
-(``tests/test_bor33.py``). SG13G2 is open under
+80 mV. On the SKY130 schematic the trip σ is 12.1 mV over seeds 1 to 40
+(other seed sets give more, finding 3.1), and the DC run moves VREF by 9.0 mV
+against a hand value of 8.9 mV (``tests/test_bor33.py``). SG13G2 is open under
 ``bor33_sg13g2:spec:trip_sigma``.
 
 2. SG13G2 bipolar mismatch
@@ -77,16 +93,18 @@ would give 24.8 mV of VREF σ and 63 mV of trip σ. The finding is serious.
 
 SG13G2 therefore uses N tiles of 3x3, each with Q1 in its centre, with N at
 least 16 and set by the mismatch budget (20 to 25 expected). The sizing sets
-N = 24 (6 x 4 tiles), for a trip σ budget of 17.6 mV. The SKY130 pnp has
-an IS spread of 0.22 %, and one tile is enough there. The array generator
-already takes N tiles as rows and columns. The one-tile SKY130 array meets its
+N = 24 (6 x 4 tiles), for a trip σ budget of 17.6 mV, whose device spreads
+come from runs of 200 instances with seed 11. The SKY130 pnp has an IS spread
+of 0.22 %, and one tile is enough there. The array generator already takes N
+tiles as rows and columns. The one-tile SKY130 array meets its
 bipolar_ratio row after extraction at each corner and temperature, but that
 row checks the unit count and not the spread.
 
 A core-only Monte Carlo of VREF with 40 samples on SG13G2 must agree with
 24.8/√N mV within 20 %, and the trip_sigma row on SG13G2 must then pass. With
-24 tiles the trip σ on the SG13G2 schematic is 22.5 mV over 40 samples, and the
-array meets bipolar_ratio on its schematic with 1.012 to 1.041. The core-only
+24 tiles the trip σ on the SG13G2 schematic is 22.5 mV over seeds 1 to 40
+(finding 3.3 gives five seed sets), and the array meets bipolar_ratio on its
+schematic with 1.012 to 1.041. The core-only
 deck ``studies/core_mc_sg13g2.sp`` (``make core-mc``) gives 6.57 mV of VREF σ
 over seeds 1 to 40 against 5.06 mV, so the 20 % window is missed on 40
 samples, and 5.48 mV over seeds 1 to 1000. The hand value with the emission
@@ -409,3 +427,153 @@ transients a run) at 12.1 s and the drift bench (7 temperatures a run) at
 bench took about 107 s a run and was left out of CI until it was cut to
 five temperatures and a shorter fall, with a third fewer solver iterations.
 The times of each bench are in ``doc/bor33.rst``.
+
+Third round: the schematics measured, and the layout plan
+---------------------------------------------------------
+
+The third round came once both schematics met their locked rows and the plan
+had been extended to the layout, with the block layout, the router's layers,
+the rows of the primitives and a ledger of CI time. It ran ``signoff sim`` on
+the schematics with seed sets other than the locked one, and a reader who had
+taken no part in the changes went through the plan, the locked rows, the
+block description, the netlists, the benches and the configurations. Apart
+from those seed sets nothing was simulated. The findings are those of MOUND
+design review, third round.
+
+3.1. Lucky seeds
+~~~~~~~~~~~~~~~~
+
+On the SKY130 schematic the trip bench at tt with 40 samples gives a trip σ of
+12.1 mV over the locked seeds 1 to 40. Three further sets of 40 samples gave
+17.6, 19.3 and 19.6 mV, and the seeds of those three sets were not recorded.
+The comparison of the whole block with its budget (12.1 against 15.7 mV) and
+each line of the per-line study rested on the locked draw alone, so the
+margin to the trip_sigma row looked about half as large again as it is. The
+finding is moderate.
+
+The design target of 18 mV is now judged on at least 200 samples in five seed
+sets with a 95 % interval, and each line of the budget is judged the same
+way. The locked row stays the gate. The project's mismatch study must print σ
+and its interval for each kit and each line, and the documents must name the
+seeds of every σ they give.
+
+``python -m mound.blocks.mismatch`` with the kit's name (``make mismatch`` on
+SKY130) runs the whole block through ``signoff sim`` in five sets of 40 (seeds
+1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040 and 40001 to 40040)
+and gives σ with its interval from the chi-square distribution, and it runs
+each line of the budget over seeds 1 to 80. On SKY130 the sets run so far give
+12.07 mV (seeds 1 to 40), 17.77 mV (10001 to 10040) and 17.87 mV (20001 to
+20040), and the other two sets are running. The figures are kept in
+``doc/bor33.rst``, and every σ of a Monte Carlo run in these documents now
+names its seeds or says that they were not recorded. The finding is in
+progress.
+
+3.2. Probes on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leakage bench reads the current of each off device by its schematic name
+(``@m.xdut.xstartup_sink...[id]``), and ``signoff`` renumbers the devices of
+an extracted netlist, so every extracted leakage run would stop on an ngspice
+error and be voided. Under a layout fault only the nets labelled in the top
+cell can be probed. The trip bench reads ``v(xdut.y)`` and the startup bench
+sets VREF, X, Y and PG, so the three block faults would void their runs and
+not fail their rows. The finding is serious.
+
+The fix is to label every net that a bench names in the block's top cell, and
+to have the leakage bench find each off device in the extracted netlist by
+the nets on its terminals, failing when a role matches no device or more than
+one. A pytest must compare the nets named in ``benches/`` with the labels of
+the built GDS, and the first extracted run must print every leakage figure and
+catch the three block faults with figures. The finding is open until the block
+layout exists, and there is no GDS of bor33 yet. The pending rows
+``bor33_*:spec:*`` stand for it.
+
+3.3. SG13G2 trip σ
+~~~~~~~~~~~~~~~~~~
+
+The SG13G2 schematic gave a trip σ of 22.5 mV over seeds 1 to 40 and 20.8 mV
+over another set of 40, whose seeds were not recorded, about 21.7 mV pooled.
+That is above the design target of 18 mV and the 17.6 mV of the sizing budget.
+An extracted netlist orders its devices differently, so the locked seeds draw
+anew on every extraction, and at 21.7 mV the binding row of 25 mV would fail
+about one extraction in twelve. The finding is serious.
+
+Before the SG13G2 layout, a per-line study on SG13G2, with switches of its own
+as the core-only study has for the npn13G2, must find the missing
+contribution, and the design is resized until the estimate over 200 samples
+meets 18 mV. Any npn13G2 units added are weighed against the CI budget. The
+test is five seed sets of 40 on the schematic with the 95 % interval, and
+later the locked row on the extracted netlist.
+
+On the design as it stood, the five sets of the mismatch study (seeds as in
+finding 3.1) give 21.04 mV over 200 samples, with a 95 % interval of 19.16 to
+23.33 mV, and 22.48, 16.76, 22.03, 22.16 and 21.35 mV set by set. On the
+falling half of the trip bench over seeds 1 to 40, A1's offset alone gives
+12.90 mV (95 % interval 10.57 to 16.56 mV) against a budget line of 7.13 mV,
+and the comparator 2.91 mV against 2.57 mV. The contribution missing from the
+budget is that of A1's load, NMOS devices of 10/60 in moderate inversion, and
+A1 is being resized. The finding is in progress.
+
+3.4. CI budget
+~~~~~~~~~~~~~~
+
+The SG13G2 configuration took 73.6 CPU minutes on the schematic and SKY130
+about 13, which is at least 43 minutes on two cores even if the runs pack
+perfectly. The drift bench had been left out of the SG13G2 configuration for
+time, which the plan does not allow, and it adds about 5 CPU minutes. Layout
+checks, re-extraction under each layout fault and parasitic capacitors come on
+top, on a kit whose runs already stall without a tight charge tolerance, and
+a measurement on SKY130 cannot tell what SG13G2 will cost. The finding is
+serious.
+
+The drift bench goes back into the SG13G2 configuration, and a ledger of CPU
+time per bench and configuration is kept with the documents. The cost of
+extraction is measured on SG13G2 itself with its primitives (trip, hold and
+startup at ss and -40 °C on the extracted array and A1 pair) before its block
+layout, and savings are looked for on the schematic first. From here on,
+``.ci/run`` must finish in under 45 minutes on two cores at every step, with
+the time of each bench printed.
+
+The drift bench is back in the SG13G2 configuration with five temperatures
+and a fall from 2.89 to 2.74 V. ``make ledger`` (``python -m mound.ledger``)
+writes the CPU ledger ``doc/cpu_ledger.rst`` from the last ``signoff run`` of
+each configuration, and the ledger is renewed after the final runs.
+
+3.5. Router layers
+~~~~~~~~~~~~~~~~~~
+
+The plan gave li1 and the first metal to the primitives, and met1 and met2 to
+the router, which treats the shapes of a primitive as blockages. The SKY130
+bipolar array as signed off already covers itself with a met1 collector mesh
+and met2 straps, and SG13G2 has no li1, so its arrays and interleaved mirrors
+need Metal1 and Metal2 inside. Every net would then have to run around the
+arrays and their closed rings, which a small test cell would not show. The
+finding is serious.
+
+The fix is for each kit's table to name the highest layer that a primitive
+may draw (met2 on SKY130, Metal2 on SG13G2). The router takes the next two
+layers, and the pins of a primitive are brought up to its top layer on the
+routing grid. The router's test cell must hold the built bipolar array and an
+ABBA pair, with nets routed straight across both, and pass DRC and LVS, and a
+check of the project's own must find no router shape on a primitive's layers
+inside its outline. The router is not built, and the finding is open under
+``mound:router``.
+
+3.6. ABBA pair rows
+~~~~~~~~~~~~~~~~~~~
+
+The kits' mismatch models depend only on the W and L of each device, so an
+ABBA and an AABB arrangement give the same σ. On the SKY130 A1 pair, one
+missing unit moves σ by about 2 % and one unit wired to the wrong side by
+0.3 %, both far inside the scatter of about 11 % of a σ over 40 samples, so a
+σ row cannot fail for the faults it is there to catch. The samples also run
+at the typical corner only. The finding is serious.
+
+The pair is judged instead with the mismatch off, at every corner, by the
+ratio of its drain currents at equal gate and drain voltages and the block's
+bias, held to 1 within 1 %. The Pelgrom comparison over 200 samples becomes a
+study, and the arrangement is judged by the centroid check. Two planted cases
+on the pair must fail the ratio row, one with a unit fewer and one with a unit
+moved to the other side and a netlist to match, so that LVS passes. The ABBA
+pair layout is not drawn, and the finding is open under
+``mound:primitive:abba_pair``.

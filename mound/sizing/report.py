@@ -3,7 +3,7 @@ import pprint
 import shutil
 import subprocess
 
-from mound.sizing import technote
+from mound.sizing import spread, technote
 
 TECHNOTE = {"vbe": 0.65, "slope": -2e-3, "kelvin": 300.0}
 NAMES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
@@ -164,10 +164,11 @@ def document(results, example):
         ", ".join(f"{kit['current_range']['lowest']:.3f} of typical on {NAMES[kit['kit']]}" for kit in kits) + ".\n")
 
     add("Mismatch budget\n---------------\n")
-    add("Each line is the trip σ of one source. The spread of each device is measured by a run of 200 instances "
-        "under the kit's mismatch model with a fixed seed, at the planned size and current, and is referred to "
-        "the trip through its gain. A1's gain is (1 + R2/R1)·k, the bipolar and resistor lines enter VREF with "
-        "the weights given and then k, and the divider ratio enters with V_fall·(1 - 1/k).\n")
+    add(f"Each line is the trip σ of one source. The spread of each device is measured by a run of {spread.COUNT} "
+        f"instances under the kit's mismatch model with seed {spread.SEED}, the same for every device, at the planned "
+        "size and current, and is referred to the trip through its gain. A1's gain is (1 + R2/R1)·k, the bipolar and "
+        "resistor lines enter VREF with the weights given and then k, and the divider ratio enters with "
+        "V_fall·(1 - 1/k).\n")
     for kit in kits:
         rows = [[line["line"], f"{line['source'] * 1e3:.3f} mV" if line["line"] != "Divider ratio"
                  else f"{line['source'] * 100:.3f} %", f"{line['gain']:.3f}", f"{line['trip_sigma'] * 1e3:.2f}",
