@@ -42,9 +42,14 @@ kick: $(VENV)/installed
 	$(PY) -m mound.blocks.kick sky130 --corner ss --temperature -40
 	$(PY) -m mound.blocks.kick sky130 --corner ff --temperature 125
 
-# trip sigma from each line of the mismatch budget alone, about 20 minutes on two cores
+# trip sigma over five seed sets of 40 through signoff sim, and over 80 samples for each line of the mismatch budget
+# alone, into doc/bor33_mismatch_KIT.rst; about 1 CPU hour on SKY130 and 10 on SG13G2
+MISMATCH_WORKERS ?= 2
 mismatch: gds
-	$(PY) -m mound.blocks.mismatch sky130 --workers 2
+	@for kit in $(KITS); do \
+	  $(PY) -m mound.blocks.mismatch $$kit --workers $(MISMATCH_WORKERS) --csv build/mismatch/$$kit.csv \
+	    --doc doc/bor33_mismatch_$$kit.rst || exit 1; \
+	done
 
 # VREF sigma of the SG13G2 core alone around an ideal amplifier, seeds 1 to 40, about 20 s on one core
 core-mc: $(VENV)/installed

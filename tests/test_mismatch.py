@@ -96,6 +96,12 @@ def test_falling_half_is_the_start_of_the_trip_bench():
     assert ours[-2:] == ["13.52m", "2.67"]
 
 
+def test_an_aborted_transient_is_run_again_with_a_shorter_step():
+    for deck, stop in ((mismatch.FALLING_HALF, "13.52m"), ((ROOT / "benches" / "trip.sp").read_text(), "22.52m")):
+        assert re.search(rf"^\s*tran 0\.2u {stop} 0 \$step$", deck, re.MULTILINE)
+        assert re.search(rf"^\s*if m_ymax le 3\.6 and t_end ge {stop}$", deck, re.MULTILINE)
+
+
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_each_line_keeps_its_own_devices(kit):
     block = bor33.describe(kit)

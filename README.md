@@ -13,7 +13,7 @@ A fresh machine needs only this clone and the tools below on PATH:
 
 `make` makes a Python venv in build/venv with the packages named in pyproject.toml. Builds, tests and checks read nothing outside the clone. `signoff run` also compares the locked limits with the ones in `../shared/lock` where that folder exists beside the clone, and leaves the comparison out where it does not. `.ci/run` does the same from an empty HOME and prints the wall time of each step. The emitted netlists are also committed in `views/`, and sign-off fails when they differ from the ones just built, so after a change to a generator run `make views` and commit the result.
 
-`make sizing` runs the sizing again and rewrites the data files and `doc/sizing.rst`, which are committed. It takes about a minute. `make bor33-doc` rewrites the device table and operating point of bor33 in `doc/bor33_sky130.rst`, `make kick` measures the charge kick of the hysteresis switch at TAP at three corners, `make mismatch` runs the Monte Carlo of the trip once for each line of the mismatch budget, `make core-mc` runs the 40-sample Monte Carlo of VREF with the SG13G2 core alone, and `make standins` runs the hold, ramp and drift benches on stand-in detectors. The scripts in `studies/` (loop gain, power-up, slope of the trip ramp) are run by hand as `python -m studies.NAME`. None of these is part of `make check`.
+`make sizing` runs the sizing again and rewrites the data files and `doc/sizing.rst`, which are committed. It takes about a minute. `make bor33-doc` rewrites the device table and operating point of bor33 in `doc/bor33_sky130.rst`, `make kick` measures the charge kick of the hysteresis switch at TAP at three corners, `make mismatch` gives the trip σ of each kit with its 95 % interval over five seed sets of 40 and over 80 samples for each line of the mismatch budget, and writes the table to `doc/bor33_mismatch_sky130.rst` and `doc/bor33_mismatch_sg13g2.rst` (about 10 CPU hours on SG13G2, so `MISMATCH_WORKERS=8` where the cores are there), `make core-mc` runs the 40-sample Monte Carlo of VREF with the SG13G2 core alone, and `make standins` runs the hold, ramp and drift benches on stand-in detectors. The scripts in `studies/` (loop gain, power-up, slope of the trip ramp) are run by hand as `python -m studies.NAME`. None of these is part of `make check`.
 
 `make ledger` writes `doc/cpu_ledger.rst`, the CPU seconds of the ngspice runs of the last `signoff run` of each configuration, per bench and per fault, with their totals, read from the run folders in `build/signoff`. A run's time is taken from the creation of its log to the last write of it, which is its CPU time only while no core of the machine is oversubscribed. The command fails when a configuration has no finished run there, and `make ledger CONFIGS="prims_sky130 bor33_sky130"` narrows it to the configurations named. It is not part of `make check` either.
 
