@@ -69,9 +69,14 @@ def deck(netlist, corner, temperature, analysis):
         ""])
 
 
-# the plain operating point does not converge on this kit's models, so it is taken from a transient power-up
-LOOP = [".control", "optran 0 0 0 0.5u 400u 10u", "op", "print v(xv.vref) v(xi.vref) v(xv.o1) v(xv.pg) v(xv.t)",
-        "ac dec 40 1 100meg", "wrdata loop.txt v(xv.o1) v(xv.o1b) i(v.xi.vmeas)", ".endc"]
+# the plain operating point does not converge on this kit's models, so it is taken from a transient power-up; where
+# that power-up stops on a time step too small (seen at ff and 125 C), a slower one with a longer step is tried
+POWER_UPS = ["optran 0 0 0 0.5u 400u 10u", "optran 0 0 0 1u 800u 20u"]
+
+
+def loop(power_up):
+    return [".control", power_up, "op", "print v(xv.vref) v(xi.vref) v(xv.o1) v(xv.pg) v(xv.t)",
+            "ac dec 40 1 100meg", "wrdata loop.txt v(xv.o1) v(xv.o1b) i(v.xi.vmeas)", ".endc"]
 
 
 def margins(path):
@@ -110,9 +115,14 @@ def main():
         folder = pathlib.Path(args.out) / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("\n".join(ngspice.SPICEINIT["sg13g2"]).format(root=ngspice.pdk_root()) + "\n")
-        (folder / "run.sp").write_text(deck(netlist, corner, temperature, LOOP))
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, check=True, capture_output=True, text=True)
-        (folder / "run.log").write_text(run.stdout + run.stderr)
+        for power_up in POWER_UPS:
+            (folder / "run.sp").write_text(deck(netlist, corner, temperature, loop(power_up)))
+            run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+            (folder / "run.log").write_text(run.stdout + run.stderr)
+            if run.returncode == 0:
+                break
+        else:
+            raise RuntimeError(f"ngspice failed in {folder} with every power-up")
         result = margins(folder / "loop.txt")
         print(corner, temperature, " ".join(f"{key}={value:.4g}" for key, value in result.items()))
 
