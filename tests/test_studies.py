@@ -1,6 +1,7 @@
 import pytest
 
 from mound.blocks import signoff_run
+from mound.blocks import bor33
 from studies import powerup, trip_slope
 
 DECK = """* run at tt, 3.3 V, 27 C
@@ -106,3 +107,68 @@ def test_positive_feedback_fails(tmp_path):
     injections(tmp_path / "loop.txt", lambda f: -two_pole(f), 0.3)
     with pytest.raises(ValueError):
         bor33_loop.margins(tmp_path / "loop.txt")
+
+
+def test_a1_resize_renders_each_set_and_leaves_the_sizes_alone():
+    from studies import a1_resize
+    before = dict(bor33.SIZES["sg13g2"])
+    text = a1_resize.netlist(a1_resize.VARIANTS["A"])
+    assert bor33.SIZES["sg13g2"] == before
+    assert "xa1_load_in_12 " in text and "xa1_second_12 " in text and "xa1_load_in_13 " not in text
+    assert "nmos gate capacitor of 9 40/10 fingers" in text
+    built = a1_resize.netlist({})
+    assert "xa1_load_in_6 a1_load_in_s5 DX VSS VSS" in built and "xa1_load_in_7 " not in built
+
+
+def test_a1_resize_keeps_a1_mismatch_alone():
+    from studies import a1_resize
+    text = a1_resize.line_only(a1_resize.netlist({}))
+    loads = [line for line in text.splitlines() if line.startswith("xa1_load")]
+    others = [line for line in text.splitlines() if line.startswith(("xstartup", "xswitch", "xa1_second"))]
+    assert loads and not any("mm_ok=0" in line for line in loads)
+    assert others and all(line.endswith("mm_ok=0") for line in others)
+
+
+def test_a1_resize_table_reports_each_row_as_given():
+    from studies import a1_resize
+    loops = {"tt": {"phase_margin": 57.4, "dc_gain_db": 68.6}, "ss_cold": {"phase_margin": 58.2, "dc_gain_db": 60.0},
+             "ff_hot": {"phase_margin": 35.6, "dc_gain_db": 61.8}}
+    rows = [{"name": "as built", "changes": {}, "vref_sigma": 4.724e-3, "loops": loops, "settle": 81.76,
+             "settle_at": "ss_cold_temp_-40"},
+            {"name": "A", "changes": a1_resize.VARIANTS["A"], "vref_sigma": 2.18e-3, "loops": loops, "settle": 167.2,
+             "settle_at": "ss_cold_temp_-40"}]
+    text = a1_resize.table(rows, 2.73)
+    body = [line for line in text.splitlines() if line.startswith(("as built", "A "))]
+    assert "4.72" in body[0] and "12.9" in body[0] and "57 / 58 / 36" in body[0] and "81.8 (ss_cold_temp_-40)" in body[0]
+    assert "load 10/120, second stage 10/120, O1 capacitor 9 x 40/10" in body[1] and " 6.0 " in body[1]
+
+
+def test_a1_resize_needs_the_nine_startup_points(tmp_path):
+    from studies import a1_resize
+    for name in ("tt_temp_27", "ss_cold_temp_-40"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.sp").write_text("startup\n")
+    with pytest.raises(SystemExit, match="holds 2 startup runs"):
+        a1_resize.main(["--trip", str(tmp_path), "--startup", str(tmp_path)])
+
+
+def test_a1_resize_fails_on_a_missing_or_garbled_figure(tmp_path):
+    from studies import a1_resize
+    from mound.blocks.signoff_run import StudyError
+    with pytest.raises(StudyError, match="printed settle_us 0 times"):
+        a1_resize.printed("vref_v = 1.02\n", "settle_us", tmp_path)
+    with pytest.raises(StudyError, match="printed settle_us 0 times"):
+        a1_resize.printed("settle_us = 8o.1\n", "settle_us", tmp_path)
+    assert a1_resize.printed("settle_us = 81.7552\n", "settle_us", tmp_path) == 81.7552
+
+
+def test_a1_resize_draws_36_tiles_when_asked():
+    from studies import a1_resize
+    built = a1_resize.netlist({})
+    more = a1_resize.netlist({}, (6, 6))
+    assert built.count(" npn13G2 ") == 20 * 14 and more.count(" npn13G2 ") == 20 * 20
+    rows = [{"arrangement": (6, 4), "units": 280, "vref_sigma": 6.56e-3, "seconds": 417.0},
+            {"arrangement": (6, 6), "units": 400, "vref_sigma": 5.24e-3, "seconds": 559.0}]
+    body = a1_resize.tiles_table(rows, 2.73).splitlines()[3:5]
+    assert body[0].split()[:6] == ["24", "(6", "by", "4)", "280", "6.56"] and body[0].endswith("417")
+    assert body[1].split()[:6] == ["36", "(6", "by", "6)", "400", "5.24"] and body[1].endswith("559")
