@@ -31,6 +31,7 @@ VARIANTS = {
     "D": {"load": (6, 100), "second": (6, 100), "o1_cap": (40, 10, 6)},
     "E": {"load": (4, 100), "second": (4, 100), "o1_cap": (40, 10, 6)},
     "F": {"tail_units": 4, "load": (10, 120), "second": (5, 120), "o1_cap": (40, 10, 12)},
+    "G": {"load": (4, 160), "second": (4, 160)},
 }
 
 # VREF after a power-up at 3.3 V, with A1's mismatch alone
@@ -162,6 +163,10 @@ def simple_table(cells):
     return "\n".join(lines + [rule])
 
 
+def margin(loop):
+    return "none" if loop["phase_margin"] is None else f"{loop['phase_margin']:.0f}"
+
+
 def describe_changes(changes):
     if not changes:
         return "sizes of the block"
@@ -185,7 +190,7 @@ def table(rows, k):
         loops = row["loops"]
         cells.append((row["name"], describe_changes(row["changes"]), f"{row['vref_sigma'] * 1e3:.2f}",
                       f"{row['vref_sigma'] * k * 1e3:.1f}",
-                      " / ".join(f"{loops[corner]['phase_margin']:.0f}" for corner in ("tt", "ss_cold", "ff_hot")),
+                      " / ".join(margin(loops[corner]) for corner in ("tt", "ss_cold", "ff_hot")),
                       f"{loops['ff_hot']['dc_gain_db']:.0f}", f"{row['settle']:.1f} ({row['settle_at']})"))
     return simple_table(cells)
 

@@ -91,6 +91,9 @@ def margins(path):
     magnitude = 20 * np.log10(abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     crossing = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if not len(crossing) and magnitude[0] < 0:
+        # the loop has no gain left, as when A1's pair is pushed out of saturation; no margin to give
+        return {"dc_gain_db": magnitude[0], "dc_phase": phase[0], "unity_hz": None, "phase_margin": None}
     if not len(crossing):
         raise ValueError(f"the loop gain in {path} never falls through 0 dB")
     if abs(phase[0]) > 90:
@@ -124,7 +127,8 @@ def main():
         else:
             raise RuntimeError(f"ngspice failed in {folder} with every power-up")
         result = margins(folder / "loop.txt")
-        print(corner, temperature, " ".join(f"{key}={value:.4g}" for key, value in result.items()))
+        print(corner, temperature, " ".join(f"{key}={value:.4g}" if value is not None else f"{key}=none"
+                                            for key, value in result.items()))
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import math
 import pytest
 
 from mound.blocks import signoff_run
@@ -95,10 +96,18 @@ def test_loop_margins_of_two_poles(tmp_path):
     assert result["dc_gain_db"] == pytest.approx(20 * np.log10(abs(two_pole(1.0))), abs=0.01)
 
 
-def test_loop_without_crossing_fails(tmp_path):
+def test_loop_below_unity_gain_has_no_margin(tmp_path):
     from studies import bor33_loop
     injections(tmp_path / "loop.txt", lambda f: 0.5 / (1 + 1j * f / 10), 0.3)
-    with pytest.raises(ValueError):
+    result = bor33_loop.margins(tmp_path / "loop.txt")
+    assert result["phase_margin"] is None and result["unity_hz"] is None
+    assert result["dc_gain_db"] == pytest.approx(20 * math.log10(abs(0.5 / (1 + 0.1j))), abs=0.01)
+
+
+def test_loop_that_never_falls_through_unity_fails(tmp_path):
+    from studies import bor33_loop
+    injections(tmp_path / "loop.txt", lambda f: 1e9 / (1 + 1j * f / 10), 0.3)
+    with pytest.raises(ValueError, match="never falls through 0 dB"):
         bor33_loop.margins(tmp_path / "loop.txt")
 
 
