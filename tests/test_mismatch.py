@@ -121,3 +121,16 @@ def test_each_line_keeps_its_own_devices(kit):
 
 def test_seed_text_joins_runs():
     assert mismatch.seed_text([3, 1, 2, 10001, 10002, 7]) == "1 to 3, 7, 10001 to 10002"
+
+
+def test_a_set_is_reused_only_on_the_same_netlist(tmp_path):
+    text = "* bor33\n.subckt bor33 VDD VSS RESET_N\nxq X E2 VSS VSS bor33_bipolar\n.ends bor33\n" \
+           ".subckt bor33_bipolar C1 C2 E BN\nXD_1 E E E BN npn13G2 Nx=1\n.ends bor33_bipolar\n"
+    as_written = "* The cells of bench trip\n.subckt bor33_bipolar C1 C2 E BN\nXD_1 E E E BN npn13G2 nx=1\n" \
+                 ".ends bor33_bipolar\n.subckt bor33 VDD VSS RESET_N\nxq X E2 VSS VSS bor33_bipolar\n.ends bor33\n"
+    for seed, value in ((1, 2.79), (2, 2.81)):
+        (sample_folder(tmp_path, seed, f"fall_v = {value}\n") / "cells.spice").write_text(as_written)
+    assert mismatch.reused_set(text, tmp_path, 0, 2) == {1: 2.79, 2: 2.81}
+    (tmp_path / "spec" / "trip" / "tt_temp_27.0_sample_2" / "cells.spice").write_text(as_written.replace("nx=1", "nx=2"))
+    with pytest.raises(StudyError, match="another netlist"):
+        mismatch.reused_set(text, tmp_path, 0, 2)

@@ -181,3 +181,21 @@ def test_a1_resize_draws_36_tiles_when_asked():
     body = a1_resize.tiles_table(rows, 2.73).splitlines()[3:5]
     assert body[0].split()[:6] == ["24", "(6", "by", "4)", "280", "6.56"] and body[0].endswith("417")
     assert body[1].split()[:6] == ["36", "(6", "by", "6)", "400", "5.24"] and body[1].endswith("559")
+
+
+def test_a_relative_spiceinit_folder_reaches_ngspice_whole(tmp_path, monkeypatch):
+    import subprocess
+    seen = {}
+    init = tmp_path / "spice"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.chdir(tmp_path)
+
+    def fake(command, cwd, env, **kwargs):
+        seen["init"] = env["SPICE_USERINIT_DIR"]
+        return subprocess.CompletedProcess(command, 0, "fall_v = 2.8\n", "")
+    monkeypatch.setattr(signoff_run.subprocess, "run", fake)
+    signoff_run.ngspice(run, "x.sp", "x\n.end\n", init="spice")
+    assert seen["init"] == str(init)

@@ -156,6 +156,24 @@ def whole_set(config, index, samples, jobs, out):
     return read_set(out, index, samples)
 
 
+def same_cells(text, cells):
+    """Whether a run folder's cells are the netlist, as signoff writes it: subcircuits reordered, names in lower case."""
+    def lines(body):
+        return sorted(line.strip().lower() for line in body.splitlines() if line.strip() and not line.startswith("*"))
+    return lines(text) == lines(Path(cells).read_text())
+
+
+def reused_set(text, out, index, samples):
+    """fall_v of a seed set that an earlier run of the study left in OUT, which must hold the same netlist."""
+    values = read_set(out, index, samples)
+    runs = Path(out) / "spec" / "trip"
+    for seed in values:
+        folder, = runs.glob(f"tt*_sample_{seed}")
+        if not same_cells(text, folder / "cells.spice"):
+            raise StudyError(f"{folder} was run on another netlist than the block's")
+    return values
+
+
 def read_set(out, index, samples):
     runs = Path(out) / "spec" / "trip"
     values = {}
@@ -233,13 +251,16 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("--sets", type=int, default=SETS, help="seed sets of the whole block through signoff sim")
     parser.add_argument("--set-samples", type=int, default=SET_SAMPLES)
-    parser.add_argument("--lines", nargs="*", default=[*GROUPS, REST, ALL],
-                        help="budget lines to run, each with every other device's mismatch off")
+    parser.add_argument("--lines", nargs="*", default=[*GROUPS, REST],
+                        help="budget lines to run, each with every other device's mismatch off; All keeps every device's")
     parser.add_argument("--line-samples", type=int, default=LINE_SAMPLES)
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--template", type=Path, help="a trip sample run of signoff whose models and options the lines "
                                                       "take, in place of one of the whole block's sets")
     parser.add_argument("--out", type=Path)
+    parser.add_argument("--resume", action="store_true", help="read the seed sets that an earlier run left in OUT, "
+                                                               "where they hold the block's netlist, in place of "
+                                                               "running them again")
     parser.add_argument("--csv", type=Path, help="write every sample here")
     parser.add_argument("--doc", type=Path, help="write the table as a generated reStructuredText include")
     args = parser.parse_args(argv)
@@ -271,7 +292,10 @@ def main(argv=None):
             handle.flush()
 
     for index in range(args.sets):
-        values = whole_set(config, index, args.set_samples, args.workers, out / f"set{index}")
+        if args.resume and (out / f"set{index}" / "spec" / "trip").is_dir():
+            values = reused_set(text, out / f"set{index}", index, args.set_samples)
+        else:
+            values = whole_set(config, index, args.set_samples, args.workers, out / f"set{index}")
         found = spread(list(values.values()))
         print(f"set {index} (seeds {seed_text(values)}): sigma {found.sigma * 1e3:.2f} mV", flush=True)
         whole.update(values)

@@ -26,7 +26,8 @@ def spice_folder(run):
 def ngspice(run, name, text, timeout=3600, init=None):
     """Writes the deck into a folder and runs it with the .spiceinit of a signoff run, by default the folder's own."""
     run = Path(run)
-    init = Path(init) if init else spice_folder(run)
+    # ngspice runs in the run folder, so a relative folder of the .spiceinit would point elsewhere
+    init = (Path(init) if init else spice_folder(run)).resolve()
     if not (init / ".spiceinit").exists():
         raise StudyError(f"no .spiceinit in {init}")
     (run / name).write_text(text)
