@@ -8,7 +8,7 @@ vdd vdd 0 pwl(0 0 10u 3.3 500u 3.3 520u 2.93 13.52m 2.67 14.52m 1.2 15.52m 2.7 2
 * the kit's poly resistor turns negative far beyond its rated voltage, and a long time step can land the
 * solver there, so the run is repeated with a shorter largest step while Y is out of range or the solver
 * stopped short of the end
-foreach step 5u 2u 1u
+foreach step 5u 2u 1u 0.5u
   tran 0.2u 22.52m 0 $step
   meas tran m_ymax max v(xdut.y)
   let t_end = time[length(time) - 1]

@@ -100,6 +100,7 @@ def test_an_aborted_transient_is_run_again_with_a_shorter_step():
     for deck, stop in ((mismatch.FALLING_HALF, "13.52m"), ((ROOT / "benches" / "trip.sp").read_text(), "22.52m")):
         assert re.search(rf"^\s*tran 0\.2u {stop} 0 \$step$", deck, re.MULTILINE)
         assert re.search(rf"^\s*if m_ymax le 3\.6 and t_end ge {stop}$", deck, re.MULTILINE)
+        assert re.search(r"^foreach step 5u 2u 1u 0\.5u$", deck, re.MULTILINE)
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])

@@ -41,7 +41,7 @@ FALLING_HALF = """.option method=gear rshunt=1e12 vntol=1e-7 reltol=5e-4
 xdut vdd 0 rst bor33
 vdd vdd 0 pwl(0 0 10u 3.3 500u 3.3 520u 2.93 13.52m 2.67)
 .control
-foreach step 5u 2u 1u
+foreach step 5u 2u 1u 0.5u
   tran 0.2u 13.52m 0 $step
   meas tran m_ymax max v(xdut.y)
   let t_end = time[length(time) - 1]
