@@ -5,12 +5,12 @@
 """
 import argparse
 import concurrent.futures
+import os
 import re
 import shutil
 import statistics
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 from mound import sizing, tech
@@ -88,9 +88,23 @@ def vref_run(cells, template, folder, seed):
     where = folder / f"seed_{seed}"
     where.mkdir(exist_ok=True)
     deck = head.replace(".include cells.spice", f".include {cells.resolve()}") + VREF_BODY
-    start = time.monotonic()
-    log = ngspice(where, "vref.sp", deck, init=spice_folder(template))
-    return printed(log, "vref_v", where), time.monotonic() - start
+    log, seconds = timed_ngspice(where, "vref.sp", deck, spice_folder(template))
+    return printed(log, "vref_v", where), seconds
+
+
+def timed_ngspice(where, name, deck, init):
+    """The log of one ngspice run and the CPU seconds of that run alone, which other runs on the machine leave as
+    they are, where its elapsed time would not."""
+    (where / name).write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(Path(init).resolve()))
+    with open(where / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=where, env=env, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = (where / "run.log").read_text()
+    if process.returncode != 0 or "Error" in text:
+        raise StudyError(f"ngspice failed on {where / name}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def loop_run(text, folder, corner):
@@ -135,7 +149,7 @@ def study(name, changes, template, points, out, pool):
 
 
 def tiles_study(arrangement, template, out, pool):
-    """VREF spread of the bipolar line alone with another tile arrangement, and the time its runs took."""
+    """VREF spread of the bipolar line alone with another tile arrangement, and the CPU time its runs took."""
     folder = out / f"tiles_{arrangement[0]}x{arrangement[1]}"
     folder.mkdir(parents=True, exist_ok=True)
     text = netlist({}, arrangement)
@@ -148,7 +162,7 @@ def tiles_study(arrangement, template, out, pool):
 
 
 def tiles_table(rows, k):
-    head = ("Tiles", "npn13G2 instances", "Bipolar VREF σ (mV)", "Bipolar trip σ (mV)", "Run time of the 40 runs (s)")
+    head = ("Tiles", "npn13G2 instances", "Bipolar VREF σ (mV)", "Bipolar trip σ (mV)", "CPU time of the 40 runs (s)")
     cells = [head] + [(f"{row['arrangement'][0] * row['arrangement'][1]} ({row['arrangement'][0]} by "
                        f"{row['arrangement'][1]})", str(row["units"]), f"{row['vref_sigma'] * 1e3:.2f}",
                        f"{row['vref_sigma'] * k * 1e3:.1f}", f"{row['seconds']:.0f}") for row in rows]

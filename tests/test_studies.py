@@ -199,3 +199,15 @@ def test_a_relative_spiceinit_folder_reaches_ngspice_whole(tmp_path, monkeypatch
     monkeypatch.setattr(signoff_run.subprocess, "run", fake)
     signoff_run.ngspice(run, "x.sp", "x\n.end\n", init="spice")
     assert seen["init"] == str(init)
+
+
+def test_a1_resize_times_a_run_by_its_own_cpu(tmp_path):
+    from studies import a1_resize
+    init = tmp_path / "spice"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    deck = "cpu\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    log, seconds = a1_resize.timed_ngspice(tmp_path, "x.sp", deck, init)
+    assert "v(a) = 1" in log and 0 < seconds < 5
+    with pytest.raises(signoff_run.StudyError, match="ngspice failed"):
+        a1_resize.timed_ngspice(tmp_path, "y.sp", deck.replace("v1 a 0 1", "v1 a 0 nothing"), init)
