@@ -43,7 +43,7 @@ kick: $(VENV)/installed
 	$(PY) -m mound.blocks.kick sky130 --corner ff --temperature 125
 
 # trip sigma over five seed sets of 40 through signoff sim, and over 80 samples for each line of the mismatch budget
-# alone, into doc/bor33_mismatch_KIT.rst; about 1 CPU hour on SKY130 and 10 on SG13G2
+# alone, into doc/bor33_mismatch_KIT.rst; about 1.5 CPU hours on SKY130 and 6 on SG13G2
 MISMATCH_WORKERS ?= 2
 mismatch: gds
 	@for kit in $(KITS); do \

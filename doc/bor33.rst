@@ -365,32 +365,15 @@ overlap.
 Bench times
 -----------
 
-The time of each run is the time from the writing of its deck to the end of
-its log in ``signoff run signoff/bor33_sky130.toml`` on three cores, with each
-ngspice run on one core.
-
-=======  ====  ==================  ==================
-Bench    Runs  Mean per run (s)    Range (s)
-=======  ====  ==================  ==================
-trip     49    5.0                 4.1 to 13.4
-ramp     24    4.6                 1.8 to 26.2
-hold     9     12.1                10.2 to 14.4
-release  9     2.1                 1.6 to 2.5
-startup  9     9.1                 8.7 to 9.3
-iq       9     1.9                 1.7 to 2.2
-delay    9     2.5                 2.0 to 2.9
-drift    3     11.5                9.8 to 14.9
-leakage  1     1.7                 1.7
-=======  ====  ==================  ==================
-
-The trip bench's 49 runs hold 40 Monte Carlo samples at tt (seeds 1 to 40). A
-hold run holds 12 transients and a drift run 5. The longest trip run is a
-sample whose first transient left the physical range and was repeated with a
-shorter step. The faults add 27 runs. The 122 runs of the specification took
-648 s of CPU with the earlier drift bench of seven temperatures. The drift
-line comes from a later ``signoff run signoff/bor33_sky130.toml -j 2`` with
-the bench of five temperatures, on a machine loaded by other runs, in which a
-trip run took 7.2 s on average against the 5.0 s above.
+The CPU ledger (``doc/cpu_ledger.rst``, written by ``make ledger``) gives the
+CPU seconds of every bench and fault of each configuration, from the run
+folders of the last ``signoff run``. In the ``.ci/run`` of 2026-12-26 on two
+cores the 122 runs of the SKY130 specification took 538 s of CPU, 4.4 s a
+run, and its 27 fault runs 96 s. The trip bench's 49 runs hold 40 Monte Carlo
+samples at tt (seeds 1 to 40) and take 248 s, a hold run holds 12 transients
+and takes 15.5 s, and a drift run holds 5 and takes 6.3 s. The longest trip
+run is a sample whose first transient left the physical range and was
+repeated with a shorter step.
 
 Mismatch
 --------
@@ -431,11 +414,29 @@ The study now runs the whole block through ``signoff sim`` in five sets of 40
 samples (seeds 1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040 and
 40001 to 40040) and gives each σ with its 95 % interval from the chi-square
 distribution. Each line of the budget is run on the falling half of the trip
-bench over 80 samples (seeds 1 to 80). ``python -m mound.blocks.mismatch``
-takes the kit's name, and ``make mismatch`` runs it on SKY130. On SKY130 the
-sets run so far give 12.07 mV (seeds 1 to 40), 17.77 mV (seeds 10001 to
-10040) and 17.87 mV (seeds 20001 to 20040). The sets from 30001 and from 40001
-are still running.
+bench over 80 samples (seeds 1 to 80), which reproduces the trip of the whole
+bench sample by sample. On SG13G2 the kit's cards take ``mm_ok=0`` to switch a
+device's mismatch off, which also skips its draws, so the devices of a line
+draw other numbers than in the whole block. ``python -m mound.blocks.mismatch``
+takes the kit's name, and ``make mismatch`` runs it on both kits and writes
+the tables below and in the SG13G2 section. The figures are those of ``make
+mismatch`` on 2026-12-26 (SKY130 on two workers, SG13G2 on six), with the
+design as it stands.
+
+.. include:: bor33_mismatch_sky130.rst
+
+On SKY130 the block gives 16.54 mV over the 200 samples, with a 95 % interval
+of 15.06 to 18.34 mV, below the design target of 18 mV, so the SKY130 block
+keeps its sizes. The sets give 12.07 mV (seeds 1 to 40), 17.77 mV (10001 to
+10040), 17.87 mV (20001 to 20040), 17.69 mV (30001 to 30040) and 16.93 mV
+(40001 to 40040), so the locked seeds are the lowest of the five by about a
+third. The root sum of squares of the lines is 16.0 mV. A1's offset gives
+14.16 mV, its budget line. The comparator gives 3.63 mV against 2.37 mV, as
+in the first form of the study, and the devices outside every line (the
+mirrors and the second stages) 1.26 mV. A 40-sample σ drawn from a block of
+16.54 mV exceeds the 25 mV of the trip_sigma row with a probability of about
+10⁻⁵ (chi-square with 39 degrees of freedom), and from SG13G2's 21.04 mV with
+a probability of 4.6 %.
 
 
 bor33 on SG13G2
@@ -471,22 +472,78 @@ units a side) gave 34.8 mV over seeds 1 to 40, because A1's offset was 0.59 mV
 (seeds not recorded) against the 0.27 mV planned.
 
 Over 200 samples in the five seed sets of the mismatch study (Mismatch,
-above), the design as it stood gives 21.04 mV, with a 95 % interval of 19.16
-to 23.33 mV, above the design target of 18 mV. The sets give 22.48 mV (seeds
-1 to 40), 16.76 mV (10001 to 10040), 22.03 mV (20001 to 20040), 22.16 mV
-(30001 to 30040) and 21.35 mV (40001 to 40040). On the falling half of the
-trip bench over seeds 1 to 40, A1's offset alone gives 12.90 mV (95 % interval
-10.57 to 16.56 mV) against its budget line of 7.13 mV, and the comparator
-2.91 mV against 2.57 mV. The contribution missing from the budget is that of
-A1's load, NMOS devices of 10/60 in moderate inversion, and A1 is being
-resized.
+above) the block gives 21.04 mV, with a 95 % interval of 19.16 to 23.33 mV,
+above the design target of 18 mV. The table gives the sets and the lines of
+the budget, each over seeds 1 to 80.
 
-The corner table above and the comparison below come from a whole ``signoff
-run`` of the configuration on six cores, the run whose time the corner table
-gives, in which every row that it benches is met on the schematic and every
-fault is caught. That run predates the drift bench in the configuration, so
-the drift figures come from ``signoff sim signoff/bor33_sg13g2.toml drift
---schematic -j 2`` with the same cells and options.
+.. include:: bor33_mismatch_sg13g2.rst
+
+The sets give 22.48 mV (seeds 1 to 40), 16.76 mV (10001 to 10040), 22.03 mV
+(20001 to 20040), 22.16 mV (30001 to 30040) and 21.35 mV (40001 to 40040).
+The root sum of squares of the lines is 21.0 mV, the figure of the whole
+block. Against the sizing budget of 17.63 mV the block has 11.5 mV more in
+quadrature, and two lines hold it. A1's offset gives 11.65 mV against its line
+of 7.13 mV, 9.2 mV more in quadrature, and the bipolar line gives 16.62 mV
+against 15.30 mV, 6.5 mV more, which lies inside its interval of 14.38 to
+19.68 mV. The resistors, the divider and the comparator are within 0.4 mV of
+their lines, and every other device together gives 0.02 mV. Without A1 the
+lines leave 17.5 mV, so at 24 tiles the design target cannot be met with
+margin whatever A1's size.
+
+A1's load sets its offset. The sizing budget's A1 line assumes the planned
+load of 4/160 (``doc/sizing.rst``), while the block uses 10/60, the size at
+which A1's pair keeps its headroom at ff and 125 °C and the loop its phase
+margin. ``python -m studies.a1_resize`` renders the block with other sizes of
+the load and of the second stage that follows it, and runs each set three
+ways at the models and options of the configuration: the VREF σ at 3.3 V with
+A1's mismatch alone over seeds 1 to 40, referred to the trip through k =
+2.731, the loop margins of ``studies.bor33_loop`` at its three corners, and
+the startup bench at its nine points. The table below is its run of
+2026-12-26 on six cores.
+
+.. include:: bor33_a1_resize.rst
+
+Every set that lowers A1's offset costs start-up time or headroom. Longer
+loads (A to C) put more gate area on DX, so the mirror follows the pair more
+slowly and the amplifier takes longer to pull VREF back after the overshoot
+of the start-up. Set A halves A1's offset to 5.9 mV of trip and settles in
+167 µs against the 100 µs of startup_settle. Narrower loads (D and E) keep
+DX light, but their gate voltage rises, so A1's pair nears the edge of
+saturation at ff and 125 °C, where the loop gain falls to 50 and 15 dB. D
+settles in 99.9 µs, at the row's limit. Twice the tail current (F) feeds a
+larger load but settles in 132 µs, and the budget's planned load of 4/160 (G)
+pushes the pair out of saturation at ff and 125 °C, where the loop has no gain
+left.
+
+Set A was also run whole, on the design branch at commit 7cf9230 of the
+project's history. ``signoff run signoff/bor33_sg13g2.toml -j 4`` missed
+startup_settle with 111.5 to 167.2 µs at all nine points and met every other
+row, with a trip σ of 18.05 mV over seeds 1 to 40. The mismatch study gave
+18.57 mV over the same 200 samples (95 % interval 16.91 to 20.59 mV, sets
+18.05, 18.38, 19.23, 18.19 and 19.13 mV), still above the target.
+
+The bipolar line is the one left, and only more tiles lower it, because the
+kit draws the area of every npn13G2 instance with the same spread whatever its
+Nx. The second table compares 24 tiles with 36 (6 by 6, the resistors as sized
+for 24) with the bipolar mismatch alone over seeds 1 to 40. At 36 tiles the
+bipolar line of the whole block would fall to about 16.62·√(24/36) = 13.6 mV,
+which meets the target only with A1 near set A (about 15.8 mV in all); with A1
+as built it needs about 42 tiles. The power-up runs of the second table take
+about 18 % more CPU with 36 tiles, and the SG13G2 configuration already took
+39 of the 46 minutes of the ``.ci/run`` of the CPU ledger on two cores
+(``doc/cpu_ledger.rst``), against a budget of 45. The design target of 18 mV is therefore out of
+reach at 24 tiles, and more tiles do not fit the CI budget. The block keeps
+its sizes. Its best figure over 200 samples is 21.04 mV, and the locked row
+gives 22.5 mV over seeds 1 to 40 against 25 mV, a margin that a new draw on
+the extracted netlist loses with a probability of about 4.6 %.
+
+The corner table above and the comparison below come from the ``signoff run``
+of ``.ci/run`` on a clean clone, on two cores, on 2026-12-26, the run of the
+CPU ledger (``doc/cpu_ledger.rst``). Every row that it benches is met on the
+schematic, the drift row among them, and every fault is caught. No size of
+the block changed in the resize study, so every row keeps its margin: the
+figures at each corner are those of the run of 2026-12-25, whose table this
+one replaces.
 
 ==============  ==========================================  =================================
 Row             SG13G2 worst (corner)                       SKY130 worst (corner)

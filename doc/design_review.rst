@@ -47,10 +47,10 @@ S2     The release delay has no value, measurement or limit         moderate  sc
 2.2    With the hold path, the ratio fault left no trip figure      serious   ratio_cut fails trip_fall at 3.3 V on both kits in CI
 2.3    The latched decision does not remove the switch kick         moderate  SKY130 schematic: half-size dummies, kick at most 0.04 mV against a 34 mV step (``make kick``), one edge each way
 2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 5.3 s a run; SG13G2: 29 s a run (a trip run 32 s, a hold run 136 s), the drift bench in CI with five temperatures and a shorter fall
-3.1    The locked seeds were a lucky draw on SKY130                 moderate  in progress, figures in ``doc/bor33.rst``: ``python -m mound.blocks.mismatch KIT`` (``make mismatch``) gives σ over five sets of 40 (seeds 1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040, 40001 to 40040) with a chi-square 95 % interval, and per budget line over seeds 1 to 80; SKY130 so far 12.07 mV (seeds 1 to 40), 17.77 mV (10001 to 10040), 17.87 mV (20001 to 20040), the other two sets running
+3.1    The locked seeds were a lucky draw on SKY130                 moderate  closed on the schematic: ``make mismatch`` gives σ over five sets of 40 (seeds 1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040, 40001 to 40040) with a chi-square 95 % interval, and each budget line over seeds 1 to 80; SKY130 16.54 mV over the 200 samples (15.06 to 18.34 mV), the locked seeds the lowest set at 12.07 mV
 3.2    Extracted netlists lose what the benches probe               serious   open, waits for the block layout (no GDS of bor33 yet); ``bor33_*:spec:*``
-3.3    The SG13G2 trip σ is above the design target                 serious   in progress, A1 being resized; design as it stood, 200 samples in the five sets: 21.04 mV pooled (95 % interval 19.16 to 23.33 mV), sets 22.48, 16.76, 22.03, 22.16, 21.35 mV; per line over seeds 1 to 40: A1 offset 12.90 mV (10.57 to 16.56) against a budget of 7.13 mV, comparator 2.91 against 2.57 mV; missing contribution A1's load (NMOS 10/60, moderate inversion)
-3.4    The CI budget was spent before any layout existed            serious   drift bench back in the SG13G2 configuration (five temperatures, fall 2.89 to 2.74 V); CPU ledger ``doc/cpu_ledger.rst`` from ``make ledger`` (``python -m mound.ledger``), renewed after the final runs
+3.3    The SG13G2 trip σ is above the design target                 serious   open, out of reach within the CI budget: 21.04 mV over the 200 samples (19.16 to 23.33 mV); over seeds 1 to 80 A1's offset 11.65 mV against 7.13 mV budgeted (its load) and the bipolar line 16.62 mV; every smaller A1 offset tried misses startup_settle or headroom (``studies.a1_resize``), and 36 tiles cost about 18 % more CPU a run; locked row 22.5 mV over seeds 1 to 40
+3.4    The CI budget was spent before any layout existed            serious   open: drift bench back in the SG13G2 configuration (five temperatures, fall 2.89 to 2.74 V, 169 CPU s); CPU ledger ``doc/cpu_ledger.rst`` from ``make ledger``, 5256 CPU s of ngspice in the ``.ci/run`` of 2026-12-26, 4617 of them SG13G2; the extraction cost on SG13G2 waits for a layout
 3.5    The router's layers were the primitives' layers              serious   open, the router is not built; ``mound:router``
 3.6    An ABBA pair σ row cannot fail                               serious   open, the ABBA pair layout is not drawn; ``mound:primitive:abba_pair``
 =====  ===========================================================  ========  ======================================================
@@ -457,16 +457,18 @@ way. The locked row stays the gate. The project's mismatch study must print σ
 and its interval for each kit and each line, and the documents must name the
 seeds of every σ they give.
 
-``python -m mound.blocks.mismatch`` with the kit's name (``make mismatch`` on
-SKY130) runs the whole block through ``signoff sim`` in five sets of 40 (seeds
-1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040 and 40001 to 40040)
-and gives σ with its interval from the chi-square distribution, and it runs
-each line of the budget over seeds 1 to 80. On SKY130 the sets run so far give
-12.07 mV (seeds 1 to 40), 17.77 mV (10001 to 10040) and 17.87 mV (20001 to
-20040), and the other two sets are running. The figures are kept in
-``doc/bor33.rst``, and every σ of a Monte Carlo run in these documents now
-names its seeds or says that they were not recorded. The finding is in
-progress.
+``python -m mound.blocks.mismatch`` with the kit's name (``make mismatch`` for
+both kits) runs the whole block through ``signoff sim`` in five sets of 40
+(seeds 1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040 and 40001 to
+40040) and gives σ with its interval from the chi-square distribution, and it
+runs each line of the budget on the falling half of the trip bench over seeds
+1 to 80. On SKY130 the 200 samples give 16.54 mV, with a 95 % interval of
+15.06 to 18.34 mV, below the 18 mV target, and the sets give 12.07, 17.77,
+17.87, 17.69 and 16.93 mV. The locked seeds are the lowest set. A1's line is
+14.16 mV against its budget of 14.12 mV, and the comparator's 3.63 mV against
+2.37 mV. The figures and both kits' tables are in ``doc/bor33.rst``, and every
+σ of a Monte Carlo run in these documents names its seeds or says that they
+were not recorded. The finding is closed on the schematic.
 
 3.2. Probes on the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -505,14 +507,27 @@ meets 18 mV. Any npn13G2 units added are weighed against the CI budget. The
 test is five seed sets of 40 on the schematic with the 95 % interval, and
 later the locked row on the extracted netlist.
 
-On the design as it stood, the five sets of the mismatch study (seeds as in
-finding 3.1) give 21.04 mV over 200 samples, with a 95 % interval of 19.16 to
-23.33 mV, and 22.48, 16.76, 22.03, 22.16 and 21.35 mV set by set. On the
-falling half of the trip bench over seeds 1 to 40, A1's offset alone gives
-12.90 mV (95 % interval 10.57 to 16.56 mV) against a budget line of 7.13 mV,
-and the comparator 2.91 mV against 2.57 mV. The contribution missing from the
-budget is that of A1's load, NMOS devices of 10/60 in moderate inversion, and
-A1 is being resized. The finding is in progress.
+The five sets of the mismatch study (seeds as in finding 3.1) give 21.04 mV
+over 200 samples on SG13G2, with a 95 % interval of 19.16 to 23.33 mV. Over
+seeds 1 to 80 the lines give A1's offset 11.65 mV against a budget line of
+7.13 mV and the bipolar pair 16.62 mV against 15.30 mV, and the resistors,
+divider and comparator lie within 0.4 mV of their lines. The contribution
+that the budget leaves out is A1's load: the budget assumed the planned load
+of 4/160, and the block uses 10/60, whose offset referred to A1's input is
+larger. Without A1 the other lines already give 17.5 mV at 24 tiles.
+
+``python -m studies.a1_resize`` tried seven other sizes of A1's load, second
+stage and O1 capacitor. Each one that lowers A1's offset misses
+startup_settle, reaches its limit, or leaves A1's pair without headroom at ff
+and 125 °C. The budget's planned load of 4/160 leaves the loop with no gain
+there. Set A (load and second stage 10/120) was run whole: 18.57 mV over the
+200 samples, and startup_settle at 111.5 to 167.2 µs against 100 µs. Only
+more tiles lower the bipolar line, and 36 tiles cost about 18 % more CPU in
+every SG13G2 run, which the CI budget of finding 3.4 does not hold. The target
+is out of reach within that budget, and the block keeps its sizes, with the
+locked row met at 22.5 mV over seeds 1 to 40. The finding stays open, with
+its best figure of 21.04 mV, until the layout or a change of architecture
+changes the trade. The figures are in ``doc/bor33.rst``.
 
 3.4. CI budget
 ~~~~~~~~~~~~~~
@@ -535,9 +550,18 @@ layout, and savings are looked for on the schematic first. From here on,
 the time of each bench printed.
 
 The drift bench is back in the SG13G2 configuration with five temperatures
-and a fall from 2.89 to 2.74 V. ``make ledger`` (``python -m mound.ledger``)
-writes the CPU ledger ``doc/cpu_ledger.rst`` from the last ``signoff run`` of
-each configuration, and the ledger is renewed after the final runs.
+and a fall from 2.89 to 2.74 V, and its three runs took 169 s of CPU. ``make
+ledger`` (``python -m mound.ledger``) writes the CPU ledger
+``doc/cpu_ledger.rst`` from the last ``signoff run`` of each configuration.
+The ledger of the ``.ci/run`` of 2026-12-26 on two cores gives 5256 CPU
+seconds of ngspice in 334 runs, 4617 of them in bor33_sg13g2 (3945 in its
+131 spec runs and 672 in its 27 fault runs) and 634 in bor33_sky130. That
+``.ci/run`` took 46 minutes while six other cores of the machine ran the
+project's studies, and its ``make check`` step 2750 s. The SG13G2
+configuration takes 39 of those minutes, so any growth of the SG13G2 core
+costs CI time almost one for one (finding 3.3). The cost of extraction on
+SG13G2 is not measured yet, because no SG13G2 cell has a layout. The finding
+stays open.
 
 3.5. Router layers
 ~~~~~~~~~~~~~~~~~~

@@ -205,7 +205,7 @@ def table(rows, k):
         cells.append((row["name"], describe_changes(row["changes"]), f"{row['vref_sigma'] * 1e3:.2f}",
                       f"{row['vref_sigma'] * k * 1e3:.1f}",
                       " / ".join(margin(loops[corner]) for corner in ("tt", "ss_cold", "ff_hot")),
-                      f"{loops['ff_hot']['dc_gain_db']:.0f}", f"{row['settle']:.1f} ({row['settle_at']})"))
+                      f"{loops['ff_hot']['dc_gain_db']:.0f}", f"{row['settle']:.1f} (``{row['settle_at']}``)"))
     return simple_table(cells)
 
 

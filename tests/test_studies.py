@@ -148,7 +148,7 @@ def test_a1_resize_table_reports_each_row_as_given():
              "settle_at": "ss_cold_temp_-40"}]
     text = a1_resize.table(rows, 2.73)
     body = [line for line in text.splitlines() if line.startswith(("as built", "A "))]
-    assert "4.72" in body[0] and "12.9" in body[0] and "57 / 58 / 36" in body[0] and "81.8 (ss_cold_temp_-40)" in body[0]
+    assert "4.72" in body[0] and "12.9" in body[0] and "57 / 58 / 36" in body[0] and "81.8 (``ss_cold_temp_-40``)" in body[0]
     assert "load 10/120, second stage 10/120, O1 capacitor 9 x 40/10" in body[1] and " 6.0 " in body[1]
 
 
