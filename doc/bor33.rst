@@ -367,13 +367,13 @@ Bench times
 
 The CPU ledger (``doc/cpu_ledger.rst``, written by ``make ledger``) gives the
 CPU seconds of every bench and fault of each configuration, from the run
-folders of the last ``signoff run``. In the ``.ci/run`` of 2026-12-26 on two
-cores the 122 runs of the SKY130 specification took 538 s of CPU, 4.4 s a
-run, and its 27 fault runs 96 s. The trip bench's 49 runs hold 40 Monte Carlo
-samples at tt (seeds 1 to 40) and take 248 s, a hold run holds 12 transients
-and takes 15.5 s, and a drift run holds 5 and takes 6.3 s. The longest trip
-run is a sample whose first transient left the physical range and was
-repeated with a shorter step.
+folders of the last ``signoff run``. In the ``.ci/run`` of 2026-12-26 08:11
+on two cores the 122 runs of the SKY130 specification took 462 s of CPU, 3.8 s
+a run, and its 27 fault runs 80 s. The trip bench's 49 runs hold 40 Monte
+Carlo samples at tt (seeds 1 to 40) and take 218 s, a hold run holds 12
+transients and takes 11.9 s, and a drift run holds 5 and takes 5.4 s. The
+longest trip run is a sample whose first transient left the physical range and
+was repeated with a shorter step.
 
 Mismatch
 --------
@@ -526,20 +526,25 @@ The bipolar line is the one left, and only more tiles lower it, because the
 kit draws the area of every npn13G2 instance with the same spread whatever its
 Nx. The second table compares 24 tiles with 36 (6 by 6, the resistors as sized
 for 24) with the bipolar mismatch alone over seeds 1 to 40. At 36 tiles the
-bipolar line of the whole block would fall to about 16.62·√(24/36) = 13.6 mV,
-which meets the target only with A1 near set A (about 15.8 mV in all); with A1
-as built it needs about 42 tiles. The power-up runs of the second table take
-about 18 % more CPU with 36 tiles, and the SG13G2 configuration already took
-39 of the 46 minutes of the ``.ci/run`` of the CPU ledger on two cores
-(``doc/cpu_ledger.rst``), against a budget of 45. The design target of 18 mV is therefore out of
-reach at 24 tiles, and more tiles do not fit the CI budget. The block keeps
+bipolar line of the whole block would fall to about 16.62·√(24/36) = 13.6 mV.
+With A1 as built that gives 18.7 mV in all, and the target then needs about
+42 tiles. With the smaller A1 offsets of set A or set D it gives 15.8 or 16.9
+mV, but A misses startup_settle and D settles at its limit. The power-up runs
+of the second table take about 18 % more CPU with 36 tiles (43 % more npn13G2
+instances), and 42 tiles (7 by 6, 64 % more instances) would take about 27 %
+more if the cost scales with the instances. The SG13G2 configuration took 32
+of the 38 minutes of the ``.ci/run`` of the CPU ledger on two cores
+(``doc/cpu_ledger.rst``), so 42 tiles would bring ``.ci/run`` to about 47
+minutes against a budget of 45. The design target of 18 mV is therefore out
+of reach at 24 tiles, and no design with more tiles that was found keeps both
+the rows' margins and the CI budget. The block keeps
 its sizes. Its best figure over 200 samples is 21.04 mV, and the locked row
 gives 22.5 mV over seeds 1 to 40 against 25 mV, a margin that a new draw on
 the extracted netlist loses with a probability of about 4.6 %.
 
 The corner table above and the comparison below come from the ``signoff run``
-of ``.ci/run`` on a clean clone, on two cores, on 2026-12-26, the run of the
-CPU ledger (``doc/cpu_ledger.rst``). Every row that it benches is met on the
+of ``.ci/run`` on a clean clone, on two cores, on 2026-12-26 08:11, the run of
+the CPU ledger (``doc/cpu_ledger.rst``). Every row that it benches is met on the
 schematic, the drift row among them, and every fault is caught. No size of
 the block changed in the resize study, so every row keeps its margin: the
 figures at each corner are those of the run of 2026-12-25, whose table this

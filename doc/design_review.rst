@@ -49,8 +49,8 @@ S2     The release delay has no value, measurement or limit         moderate  sc
 2.4    CI time did not fit at a minute per bench run                moderate  SKY130: 5.3 s a run; SG13G2: 29 s a run (a trip run 32 s, a hold run 136 s), the drift bench in CI with five temperatures and a shorter fall
 3.1    The locked seeds were a lucky draw on SKY130                 moderate  closed on the schematic: ``make mismatch`` gives σ over five sets of 40 (seeds 1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040, 40001 to 40040) with a chi-square 95 % interval, and each budget line over seeds 1 to 80; SKY130 16.54 mV over the 200 samples (15.06 to 18.34 mV), the locked seeds the lowest set at 12.07 mV
 3.2    Extracted netlists lose what the benches probe               serious   open, waits for the block layout (no GDS of bor33 yet); ``bor33_*:spec:*``
-3.3    The SG13G2 trip σ is above the design target                 serious   open, out of reach within the CI budget: 21.04 mV over the 200 samples (19.16 to 23.33 mV); over seeds 1 to 80 A1's offset 11.65 mV against 7.13 mV budgeted (its load) and the bipolar line 16.62 mV; every smaller A1 offset tried misses startup_settle or headroom (``studies.a1_resize``), and 36 tiles cost about 18 % more CPU a run; locked row 22.5 mV over seeds 1 to 40
-3.4    The CI budget was spent before any layout existed            serious   open: drift bench back in the SG13G2 configuration (five temperatures, fall 2.89 to 2.74 V, 169 CPU s); CPU ledger ``doc/cpu_ledger.rst`` from ``make ledger``, 5256 CPU s of ngspice in the ``.ci/run`` of 2026-12-26, 4617 of them SG13G2; the extraction cost on SG13G2 waits for a layout
+3.3    The SG13G2 trip σ is above the design target                 serious   open, out of reach within the CI budget: 21.04 mV over the 200 samples (19.16 to 23.33 mV); over seeds 1 to 80 A1's offset 11.65 mV against 7.13 mV budgeted (its load) and the bipolar line 16.62 mV; every smaller A1 offset tried misses startup_settle or headroom (``studies.a1_resize``), and the 42 tiles needed with A1 as built would bring ``.ci/run`` to about 47 minutes; locked row 22.5 mV over seeds 1 to 40
+3.4    The CI budget was spent before any layout existed            serious   open: drift bench back in the SG13G2 configuration (five temperatures, fall 2.89 to 2.74 V, 171 CPU s); CPU ledger ``doc/cpu_ledger.rst`` from ``make ledger``, 4312 CPU s of ngspice in the ``.ci/run`` of 2026-12-26 08:11 (38 minutes on two cores), 3764 of them SG13G2; the extraction cost on SG13G2 waits for a layout
 3.5    The router's layers were the primitives' layers              serious   open, the router is not built; ``mound:router``
 3.6    An ABBA pair σ row cannot fail                               serious   open, the ABBA pair layout is not drawn; ``mound:primitive:abba_pair``
 =====  ===========================================================  ========  ======================================================
@@ -522,9 +522,11 @@ startup_settle, reaches its limit, or leaves A1's pair without headroom at ff
 and 125 °C. The budget's planned load of 4/160 leaves the loop with no gain
 there. Set A (load and second stage 10/120) was run whole: 18.57 mV over the
 200 samples, and startup_settle at 111.5 to 167.2 µs against 100 µs. Only
-more tiles lower the bipolar line, and 36 tiles cost about 18 % more CPU in
-every SG13G2 run, which the CI budget of finding 3.4 does not hold. The target
-is out of reach within that budget, and the block keeps its sizes, with the
+more tiles lower the bipolar line. With A1 as built the target needs about 42
+tiles, which would bring ``.ci/run`` from 38 to about 47 minutes (36 tiles
+cost about 18 % more CPU a run), and 36 tiles meet it only with an A1 that
+misses startup_settle or settles at its limit. The target
+is out of reach within the CI budget of finding 3.4, and the block keeps its sizes, with the
 locked row met at 22.5 mV over seeds 1 to 40. The finding stays open, with
 its best figure of 21.04 mV, until the layout or a change of architecture
 changes the trade. The figures are in ``doc/bor33.rst``.
@@ -550,16 +552,15 @@ layout, and savings are looked for on the schematic first. From here on,
 the time of each bench printed.
 
 The drift bench is back in the SG13G2 configuration with five temperatures
-and a fall from 2.89 to 2.74 V, and its three runs took 169 s of CPU. ``make
+and a fall from 2.89 to 2.74 V, and its three runs took 171 s of CPU. ``make
 ledger`` (``python -m mound.ledger``) writes the CPU ledger
 ``doc/cpu_ledger.rst`` from the last ``signoff run`` of each configuration.
-The ledger of the ``.ci/run`` of 2026-12-26 on two cores gives 5256 CPU
-seconds of ngspice in 334 runs, 4617 of them in bor33_sg13g2 (3945 in its
-131 spec runs and 672 in its 27 fault runs) and 634 in bor33_sky130. That
-``.ci/run`` took 46 minutes while six other cores of the machine ran the
-project's studies, and its ``make check`` step 2750 s. The SG13G2
-configuration takes 39 of those minutes, so any growth of the SG13G2 core
-costs CI time almost one for one (finding 3.3). The cost of extraction on
+The ledger of the ``.ci/run`` of 2026-12-26 08:11 on two cores gives 4312
+CPU seconds of ngspice in 334 runs, 3764 of them in bor33_sg13g2 (3283 in its
+131 spec runs and 481 in its 27 fault runs) and 542 in bor33_sky130. That
+``.ci/run`` took 38 minutes on an otherwise idle machine, its ``make check``
+step 2264 s, and the SG13G2 configuration 32 of those minutes, so any growth
+of the SG13G2 core costs CI time almost one for one (finding 3.3). The cost of extraction on
 SG13G2 is not measured yet, because no SG13G2 cell has a layout. The finding
 stays open.
 
