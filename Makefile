@@ -5,7 +5,7 @@ KITS := sky130 sg13g2
 CONFIGS := prims_sky130 prims_sg13g2 bor33_sky130 bor33_sg13g2
 GDS := build/sky130/gds
 
-.PHONY: all gds views sizing bor33-doc kick mismatch core-mc standins ledger layout-checks test signoff pending check clean
+.PHONY: all gds views sizing bor33-doc kick mismatch core-mc standins ledger pictures layout-checks test signoff pending check clean
 
 all: gds
 
@@ -63,10 +63,17 @@ standins:
 ledger: $(VENV)/installed
 	$(PY) -m mound.ledger $(CONFIGS)
 
+# a PNG picture of every SKY130 cell, for the figures of Primitives on SKY130
+pictures: gds
+	$(PY) -m mound.pictures $(GDS)/*.gds --out doc/pictures
+
+MATCHED := bipolar_array bipolar_array_4x4 bor33_pg_mirror bor33_nb_mirror bor33_comparator_load bor33_a1_load
+DRAWN := $(MATCHED) guard_ring bor33_pg_cap bor33_o1_cap bor33_release_cap bor33_trigger_cap
+
 layout-checks: gds
-	$(PY) -m mound.checks centroid $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds
-	$(PY) -m mound.checks ring $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds $(GDS)/guard_ring.gds
-	$(PY) -m mound.checks pins $(GDS)/bipolar_array.gds $(GDS)/bipolar_array_4x4.gds $(GDS)/guard_ring.gds
+	$(PY) -m mound.checks centroid $(MATCHED:%=$(GDS)/%.gds)
+	$(PY) -m mound.checks ring $(DRAWN:%=$(GDS)/%.gds)
+	$(PY) -m mound.checks pins $(DRAWN:%=$(GDS)/%.gds)
 
 test: gds
 	$(PY) -m pytest -q tests

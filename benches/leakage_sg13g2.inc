@@ -9,7 +9,7 @@ set leakage_reset = "@n.xdut.xrelease_reset.nsg13_hv_nmos[ids]"
 set leakage_hold = "@n.xdut.xrelease_hold.nsg13_hv_nmos[ids]"
 set leakage_output = "@n.xdut.xoutput_n.nsg13_hv_nmos[ids]"
 set leakage_pg_branch = "@n.xdut.xa1_second_1.nsg13_hv_nmos[ids]"
-set leakage_o1_branch = "@n.xdut.xa1_load_out_1.nsg13_hv_nmos[ids]"
+set leakage_o1_branch = "@n.xdut.xa1_load.xm3_1.nsg13_hv_nmos[ids]"
 set leakage_o1_injected = "@n.xdut.xstartup_source_out.nsg13_hv_pmos[ids]"
 set leakage_divider = "@n.xdut.xdivider.xr3.nr1[ibody]"
 set leakage_kick = "@n.xdut.xstartup_kick.nsg13_hv_nmos[ids]"

@@ -4,7 +4,26 @@ from pathlib import Path
 from mound import sizing
 from mound import tech as kits
 from mound.blocks import bor33, render
-from mound.primitives import bipolar_array, testcells
+from mound.primitives import bipolar_array, mirror, mos_capacitor, testcells
+
+# primitives of a block that are drawn on their own, each as the block names its subcircuit
+DRAWN = {"mirror": lambda tech, name, params: mirror.draw(tech, name, **params)[:2],
+         "mos_capacitor": lambda tech, name, params: mos_capacitor.draw(tech, name, **params)}
+
+
+def block_cells(tech, block):
+    """The cells of a block's drawn primitives, named as in the block's netlist."""
+    cells = {}
+    for instance in block.instances:
+        if instance.primitive in DRAWN:
+            name = f"{block.name}_{instance.name}"
+            cells[name] = lambda tech, name=name, instance=instance: _drawn(tech, name, instance)
+    return cells
+
+
+def _drawn(tech, name, instance):
+    array, text = DRAWN[instance.primitive](tech, name, dict(instance.params))
+    return array.canvas, text
 
 CELLS = {
     "sky130": {
@@ -30,7 +49,10 @@ def main(argv=None):
     out = Path(args.out)
     for folder in ("gds", "netlist"):
         (out / args.kit / folder).mkdir(parents=True, exist_ok=True)
-    for name, maker in CELLS.get(args.kit, {}).items():
+    cells = dict(CELLS.get(args.kit, {}))
+    if tech.mos_body:
+        cells.update(block_cells(tech, bor33.describe(tech.name)))
+    for name, maker in cells.items():
         canvas, netlist = maker(tech)
         if canvas is not None:
             canvas.write(out / args.kit / "gds" / f"{name}.gds")

@@ -225,12 +225,13 @@ def kit_lines(netlist):
 def test_quieted_keeps_the_mismatch_of_the_kept_instances_only(text):
     block = bor33.describe(KIT)
     models, lines = kit_lines(text)
-    quiet = mismatch.quieted(text, block, models, ("divider", "a1_load_in"))
+    quiet = mismatch.quieted(text, block, models, ("divider", "a1_load"))
     _, changed = kit_lines(quiet)
     loud = [line for line in changed if not line.endswith(mismatch.QUIET["sky130"])]
+    load = operating._body(text, "bor33_a1_load")[0]
     assert len(changed) == len(lines)
-    assert len(loud) == 7 + 4
-    assert all(line.startswith(("xR", "xa1_load_in_")) for line in loud)
+    assert len(loud) == 7 + load.count(" sky130_fd_pr__nfet_g5v0d10v5 ")
+    assert all(line.startswith("xR") or line in load for line in loud)
 
 
 def test_a_device_of_no_instance_fails(text):

@@ -1,7 +1,8 @@
 import pytest
 
 from mound import tech as kits
-from mound.checks import CheckError, centroid
+from mound.checks import CheckError, centroid, load, region
+from mound.checks.__main__ import main
 from tests.cases import layouts
 
 TECH = kits.get("sky130")
@@ -85,3 +86,168 @@ def test_dummy_off_the_base_fails(tmp_path, net):
     result = centroid.check(layouts.pnp_array(tmp_path / "array.gds", TECH, nets=nets), TECH)
     assert not result.passed
     assert any("neither matched nor a dummy tied to B" in message for message in result.messages)
+
+
+def mos_check(tmp_path, **options):
+    return centroid.check(layouts.mos_array(tmp_path / "mirror.gds", TECH, **options), TECH)
+
+
+def test_mos_mirror_passes(tmp_path, capsys):
+    path = layouts.mos_array(tmp_path / "mirror.gds", TECH)
+    result = centroid.check(path, TECH)
+    assert result.passed, result.messages
+    assert result.figure == 0
+    assert main(["centroid", str(path)]) == 0
+    assert capsys.readouterr().out.startswith("PASS centroid")
+
+
+# OUT2 lies in both rows, so a move across the rows stretches the array by the move and shifts its centre by half
+@pytest.mark.parametrize("move", [(5, 0), (-5, 0), (0, 10), (0, -10)])
+def test_mos_one_grid_step_passes(tmp_path, move):
+    result = mos_check(tmp_path, moves={"OUT2": move})
+    assert result.passed, result.messages
+    assert result.figure == pytest.approx(5)
+
+
+@pytest.mark.parametrize("move, figure, names", [((6, 0), 6, ["OUT2"]), ((-6, 0), 6, ["OUT2"]),
+                                                 ((0, 11), 5.5, ["IN", "OUT1", "OUT2"]),
+                                                 ((0, -12), 6, ["IN", "OUT1", "OUT2"])])
+def test_mos_one_step_and_a_nanometre_fails(tmp_path, move, figure, names):
+    result = mos_check(tmp_path, moves={"OUT2": move})
+    assert not result.passed
+    assert [message.split()[2] for message in result.messages if message.startswith("centroid off")] == names
+    assert not any("no dummy at" in message for message in result.messages)
+    assert result.figure == pytest.approx(figure)
+
+
+@pytest.mark.parametrize("moves, name", [({"IN": (6, 0), "OUT2": (8, 0)}, "OUT2"), ({"IN": (8, 0), "OUT2": (6, 0)}, "IN")])
+def test_mos_worst_group_is_reported_in_either_order(tmp_path, moves, name):
+    result = mos_check(tmp_path, moves=moves)
+    assert not result.passed
+    assert result.figure == pytest.approx(8)
+    off = [message for message in result.messages if message.startswith("centroid off")]
+    assert len(off) == 2
+    assert [message for message in off if " 8 nm " in message][0].startswith(f"centroid off: {name}")
+
+
+@pytest.mark.parametrize("ends", [((0, 0), (1, -1)), ((0, -1), (1, 0))])
+def test_mos_row_end_without_dummy_fails(tmp_path, ends):
+    rows = layouts.mirror_rows()
+    for row, place in ends:
+        rows[row][place] = layouts.unit("OUT1")
+    result = mos_check(tmp_path, rows=rows)
+    assert not result.passed
+    found = [message for message in result.messages if "no dummy at" in message]
+    assert len(found) == 2
+    assert {message.split()[4] for message in found} == {"left", "right"}
+    assert all("of a row" in message and "is on OUT1" in message for message in found)
+    assert not any("centroid off" in message for message in result.messages)
+
+
+def test_mos_dummy_with_its_gate_elsewhere_fails(tmp_path):
+    rows = layouts.mirror_rows()
+    rows[0][0] = ["S", "IN", "S"]
+    result = mos_check(tmp_path, rows=rows)
+    assert not result.passed
+    assert any("its gate on IN, so it is neither matched nor a dummy tied to S" in message for message in result.messages)
+    assert any(message.startswith("no dummy at the left end of a row") for message in result.messages)
+
+
+def test_mos_series_stack_is_one_unit(tmp_path):
+    path = layouts.mos_array(tmp_path / "mirror.gds", TECH, rows=layouts.mirror_rows(stack=2))
+    result = centroid.check(path, TECH)
+    assert result.passed, result.messages
+    layout, top = load(path)
+    gates = region(layout, top, TECH, "poly") & region(layout, top, TECH, "diff")
+    messages = []
+    units = centroid._mos_units(layout, top, TECH, gates.merged(), "S", messages)
+    assert gates.count() == 20 and len(units) == 12 and not messages
+    assert sorted(unit.net for unit in units) == ["IN"] * 2 + ["OUT1"] * 4 + ["OUT2"] * 2 + ["S"] * 4
+
+
+def test_mos_moved_stack_fails(tmp_path):
+    result = mos_check(tmp_path, rows=layouts.mirror_rows(stack=3), moves={"OUT1": (6, 0)})
+    assert not result.passed
+    assert result.figure == pytest.approx(6)
+
+
+def test_mos_stack_with_an_open_end_fails(tmp_path):
+    rows = layouts.mirror_rows()
+    rows[0][2] = ["S", "IN", None, "IN", None]
+    result = mos_check(tmp_path, rows=rows)
+    assert not result.passed
+    assert any("has 1 contacted source or drain region where it needs two" in message for message in result.messages)
+
+
+@pytest.mark.parametrize("island, nets", [(layouts.unit(""), "S and an unlabelled net"),
+                                          (layouts.unit("OUT2", source="OUT1"), "OUT1 and OUT2")])
+def test_mos_unit_on_no_group_fails(tmp_path, island, nets):
+    rows = layouts.mirror_rows()
+    rows[0][2] = island
+    result = mos_check(tmp_path, rows=rows)
+    assert not result.passed
+    assert any(f"has terminals on {nets} and its gate on IN, so it is neither matched nor a dummy tied to S" in message
+               for message in result.messages)
+
+
+def test_mos_shorted_terminal_fails(tmp_path):
+    drawing = layouts.Drawing(TECH)
+    layouts.mos_rows(drawing, layouts.mirror_rows())
+    pitch = 2 * layouts.CONTACTED + layouts.GATE_LENGTH + layouts.ISLAND_GAP
+    drain = pitch + layouts.CONTACTED + layouts.GATE_LENGTH + layouts.CONTACTED // 2
+    drawing.text("met2_pin", "S", drain, layouts.GATE_WIDTH // 2)
+    result = centroid.check(drawing.write(tmp_path / "short.gds"), TECH)
+    assert not result.passed
+    assert any(message.endswith("joins IN and S") for message in result.messages)
+
+
+def test_mos_dummies_alone_fail(tmp_path):
+    result = mos_check(tmp_path, rows=[[layouts.dummy(), layouts.dummy(), layouts.dummy()]])
+    assert not result.passed
+    assert result.messages == ["no matched units, no unit has one terminal on S and the other on a labelled net"]
+
+
+def test_dummy_net_is_chosen_on_the_command_line(tmp_path, capsys):
+    path = layouts.mos_array(tmp_path / "mirror.gds", TECH, rows=layouts.mirror_rows(source="VSS"))
+    assert main(["centroid", str(path), "--dummy", "VSS"]) == 0
+    assert main(["centroid", str(path)]) == 1
+    assert "neither matched nor a dummy tied to S" in capsys.readouterr().out.splitlines()[-1]
+
+
+def test_dummy_option_is_refused_for_other_checks(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        main(["ring", str(tmp_path / "absent.gds"), "--dummy", "S"])
+    assert "centroid check only" in capsys.readouterr().err
+
+
+def test_cell_without_gates_or_units_fails(tmp_path):
+    result = centroid.check(layouts.no_units(tmp_path / "empty.gds", TECH), TECH)
+    assert not result.passed
+    assert result.messages[1] == "no MOS gates, poly never crosses diff"
+
+
+def test_cell_with_pnp_units_and_gates_fails(tmp_path, capsys):
+    path = layouts.pnp_and_mos(tmp_path / "both.gds", TECH)
+    result = centroid.check(path, TECH)
+    assert not result.passed
+    assert result.messages == ["the cell holds both pnp units (diff, psdm, nwell, pnp_marker) and MOS gates "
+                               "(poly over diff), so it is neither a pnp nor a MOS array"]
+    assert main(["centroid", str(path)]) == 1
+    assert capsys.readouterr().out.startswith("FAIL centroid")
+
+
+@pytest.mark.parametrize("make", [lambda path: path, layouts.garbled])
+def test_missing_or_garbled_file_fails(tmp_path, capsys, make):
+    path = make(tmp_path / "mirror.gds")
+    with pytest.raises(CheckError, match="does not exist|cannot read"):
+        centroid.check(path, TECH)
+    assert main(["centroid", str(path)]) == 1
+    assert capsys.readouterr().out.startswith("FAIL centroid")
+
+
+@pytest.mark.parametrize("moves, figure", [({}, 0), ({"OUT1": (6, 0)}, 6)])
+def test_mos_array_in_a_subcell_is_read_through(tmp_path, moves, figure):
+    path = layouts.nested(layouts.mos_array(tmp_path / "mirror.gds", TECH, moves=moves), tmp_path / "nested.gds")
+    result = centroid.check(path, TECH)
+    assert result.passed == (figure == 0), result.messages
+    assert result.figure == pytest.approx(figure)

@@ -1,7 +1,7 @@
 import math
 import pytest
 
-from mound.blocks import signoff_run
+from mound.blocks import operating, signoff_run
 from mound.blocks import bor33
 from studies import powerup, trip_slope
 
@@ -123,16 +123,17 @@ def test_a1_resize_renders_each_set_and_leaves_the_sizes_alone():
     before = dict(bor33.SIZES["sg13g2"])
     text = a1_resize.netlist(a1_resize.VARIANTS["A"])
     assert bor33.SIZES["sg13g2"] == before
-    assert "xa1_load_in_12 " in text and "xa1_second_12 " in text and "xa1_load_in_13 " not in text
+    load = operating._body(text, "bor33_a1_load")[0]
+    assert "xM2_12 " in load and "xa1_second_12 " in text and "xM2_13 " not in load
     assert "nmos gate capacitor of 9 40/10 fingers" in text
-    built = a1_resize.netlist({})
-    assert "xa1_load_in_6 a1_load_in_s5 DX VSS VSS" in built and "xa1_load_in_7 " not in built
+    built = operating._body(a1_resize.netlist({}), "bor33_a1_load")[0]
+    assert "xM2_6 M2_s5 IN S B" in built and "xM2_7 " not in built
 
 
 def test_a1_resize_keeps_a1_mismatch_alone():
     from studies import a1_resize
     text = a1_resize.line_only(a1_resize.netlist({}))
-    loads = [line for line in text.splitlines() if line.startswith("xa1_load")]
+    loads = [line for line in operating._body(text, "bor33_a1_load")[0].splitlines() if line.startswith("xM")]
     others = [line for line in text.splitlines() if line.startswith(("xstartup", "xswitch", "xa1_second"))]
     assert loads and not any("mm_ok=0" in line for line in loads)
     assert others and all(line.endswith("mm_ok=0") for line in others)
@@ -211,3 +212,49 @@ def test_a1_resize_times_a_run_by_its_own_cpu(tmp_path):
     assert "v(a) = 1" in log and 0 < seconds < 5
     with pytest.raises(signoff_run.StudyError, match="ngspice failed"):
         a1_resize.timed_ngspice(tmp_path, "y.sp", deck.replace("v1 a 0 1", "v1 a 0 nothing"), init)
+
+
+def test_mirror_mutant_reads_its_figure():
+    from studies import mirror_mutant
+    log = "No. of Data Rows : 1\nratio_out1 = 0.901721\nratio_out2 = 1.02139\n"
+    assert mirror_mutant.figure(log) == pytest.approx(0.901721)
+    assert mirror_mutant.figure("ratio_out1              =  1.030540e+00\n") == pytest.approx(1.03054)
+
+
+@pytest.mark.parametrize("log", ["", "ratio_out2 = 1.02\n", "ratio_out1 = 1.03\nratio_out1 = 0.90\n",
+                                 "ratio_out1 = nan\n", "ratio_out1 = \n", "ratio_out1 = 1.03 1.04\n"])
+def test_mirror_mutant_missing_twice_or_garbled_figure_fails(log):
+    from studies import mirror_mutant
+    with pytest.raises(signoff_run.StudyError):
+        mirror_mutant.figure(log)
+
+
+def test_mirror_mutant_window_edges():
+    from studies import mirror_mutant
+    limits = (0.95, 1.10)
+    assert mirror_mutant.holds(0.95, limits) and mirror_mutant.holds(1.10, limits)
+    assert not mirror_mutant.holds(0.9499, limits)
+    assert not mirror_mutant.holds(1.1001, limits)
+
+
+def test_mirror_mutant_window_of_the_row(tmp_path):
+    from studies import mirror_mutant
+    assert mirror_mutant.window() == (0.95, 1.10)
+    config = tmp_path / "prims.toml"
+    config.write_text('[[spec]]\nname = "pg_mirror_out1"\nfigure = "mirror_pg.ratio_out1"\nmin = 0.95\n')
+    with pytest.raises(signoff_run.StudyError):
+        mirror_mutant.window(config)
+    config.write_text('[[spec]]\nname = "other"\nmin = 0.95\nmax = 1.1\n')
+    with pytest.raises(signoff_run.StudyError):
+        mirror_mutant.window(config)
+
+
+def test_mirror_mutant_deck_replaces_the_cells(tmp_path):
+    from studies import mirror_mutant
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* bench title\nxdut in out1 out2 out3 vdd vdd bor33_pg_mirror\n.end\n")
+    deck = mirror_mutant.mutant_deck(run_folder(tmp_path, DECK), tmp_path / "mutant.spice", bench)
+    lines = deck.splitlines()
+    assert ".include cells.spice" not in lines and "* bench title" not in lines
+    assert lines[0] == "* run at tt, 3.3 V, 27 C"
+    assert lines[lines.index(f".include {(tmp_path / 'mutant.spice').resolve()}") + 1].startswith("xdut ")

@@ -19,7 +19,7 @@ def test_sky130_table():
 
 def test_every_rule_cites_a_kit_rule():
     for name, rule in tech.get("sky130").rules.items():
-        assert re.fullmatch(r"[a-z0-9]+\.[0-9a-z]+", rule.name), name
+        assert re.fullmatch(r"[A-Za-z0-9]+\.[0-9a-z]+", rule.name), name
         assert rule.value > 0
 
 

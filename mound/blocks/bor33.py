@@ -118,8 +118,9 @@ def describe(kit, data=None):
         Instance("a1_pair", "abba_pair", {"role": "pmos", "width": size["pair"][0], "length": size["pair"][1],
                                           "fingers": size["pair"][2]},
                  {"DA": "DX", "DB": "O1", "GA": "X", "GB": "Y", "S": "T", "B": "T"}),
-        mos("a1_load_in", "nmos", "DX", "DX", "VSS", "VSS", size["load"]),
-        mos("a1_load_out", "nmos", "O1", "DX", "VSS", "VSS", size["load"]),
+        Instance("a1_load", "mirror",
+                 {"role": "nmos", "width": size["load"][0], "length": size["load"][1], "reference": 1, "outputs": [1]},
+                 {"IN": "DX", "OUT1": "O1", "S": "VSS", "B": "VSS"}),
         mos("a1_second", "nmos", "PG", "O1", "VSS", "VSS", size["second"]),
         Instance("o1_cap", "mos_capacitor", {"role": "nmos", "width": size["o1_cap"][0], "length": size["o1_cap"][1],
                                              "fingers": size["o1_cap"][2]}, {"TOP": "O1", "BOTTOM": "VSS"}),
@@ -180,6 +181,7 @@ def describe(kit, data=None):
     ]
     constraints = {
         "symmetric": [("a1_pair",), ("comparator_pair",)],
-        "matched": [("core_resistors",), ("divider",), ("bipolar",), ("pg_mirror",), ("nb_mirror",)],
+        "matched": [("core_resistors",), ("divider",), ("bipolar",), ("pg_mirror",), ("nb_mirror",), ("a1_load",),
+                    ("comparator_load",)],
     }
     return Block("bor33", PORTS, instances, constraints=constraints)

@@ -16,7 +16,7 @@ from mound.blocks.signoff_run import StudyError, header, ngspice, spice_folder
 
 # lines of the mismatch budget and the instances whose mismatch each one is
 GROUPS = {
-    "A1 offset": ("a1_pair", "a1_load_in", "a1_load_out"),
+    "A1 offset": ("a1_pair", "a1_load"),
     "Q1 against Q2": ("bipolar",),
     "R2 pair and R1": ("core_resistors",),
     "Divider ratio": ("divider",),

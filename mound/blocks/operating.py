@@ -18,6 +18,9 @@ REST = "Release current, Schmitt trigger, output and start-up"
 PROBES = ("vref", "x", "y", "tap", "pg", "decision")
 CORNERS = ("tt", "ss", "ff")
 
+# node set of A1 and the mirrors at VDD = 3.3 V, where the core's alone lets the DC solution find the driven state
+AMPLIFIER_START = {"sky130": {"dx": 1.0, "o1": 1.0, "t": 1.55, "nb": 0.9}}
+
 
 def subckt_ports(text, name):
     match = re.search(rf"^\.subckt {re.escape(name)} (.*)$", text, re.MULTILINE)
@@ -71,8 +74,9 @@ def corner(name, kit="sky130"):
 def operating_point(kit, text, corner_name="tt", temperature=27, vdd=3.3, folder=None, start=None):
     """Node voltages and budget-line currents of bor33 at DC, with the core started from its working point.
 
-    `start` gives the node set of VREF, X, Y and PG; a DC solution without it can land in the core's zero state."""
-    start = start or {"vref": 1.2, "x": 0.65, "y": 0.65, "pg": vdd - 0.9}
+    `start` gives the node set of the core and of A1; a DC solution without it can land in the core's zero state, and
+    one with the core alone set can land in a state where A1 and the PG mirror are driven hard."""
+    start = start or {"vref": 1.2, "x": 0.65, "y": 0.65, "pg": vdd - 0.9, **AMPLIFIER_START.get(kit, {})}
     for line, pins in SENSED.items():
         for number, (instance, port) in enumerate(pins):
             text = sensed(text, "bor33", instance, port, f"sense_{_key(line)}_{number}")

@@ -12,7 +12,12 @@ def main(argv=None):
     parser.add_argument("check", choices=sorted(CHECKS))
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--dummy", metavar="NET", help="net of the centroid check's dummy units "
+                        "(default B in a pnp array, S in a MOS array)")
     args = parser.parse_args(argv)
+    if args.dummy is not None and args.check != "centroid":
+        parser.error("--dummy applies to the centroid check only")
+    options = {} if args.dummy is None else {"dummy": args.dummy}
     try:
         tech = kits.get(args.kit)
     except kits.UnknownKit as error:
@@ -21,7 +26,7 @@ def main(argv=None):
     failed = False
     for path in args.gds:
         try:
-            result = CHECKS[args.check](path, tech)
+            result = CHECKS[args.check](path, tech, **options)
         except CheckError as error:
             print(f"FAIL {args.check} {path}: {error}")
             failed = True

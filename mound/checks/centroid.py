@@ -20,7 +20,11 @@ class Unit:
         return self.box.bottom + self.box.top
 
 
-def check(path, tech, groups=("E1", "E2"), dummy="B"):
+def check(path, tech, groups=("E1", "E2"), dummy=None):
+    """Centroids and end dummies of a pnp array or of a MOS array, whichever the cell holds.
+
+    groups names the emitter nets of a pnp array. The groups of a MOS array are the labelled nets its units
+    drain into. dummy defaults to B for a pnp array and S for a MOS array."""
     layout, top = load(path)
     result = Result("centroid", str(path), False, "worst centroid distance from the array centre", None, "nm")
     layers = tech.device("pnp_05v5").params["emitter_layers"]
@@ -28,20 +32,65 @@ def check(path, tech, groups=("E1", "E2"), dummy="B"):
     for name in layers[1:]:
         emitters &= region(layout, top, tech, name)
     emitters = emitters.merged()
-    if emitters.is_empty():
-        result.messages.append(f"no pnp units, the layers {', '.join(layers)} never overlap")
-        return result
+    diffusion, poly = tech.role("nmos").recognition[:2]
+    gates = (region(layout, top, tech, poly) & region(layout, top, tech, diffusion)).merged()
 
+    if emitters.is_empty() and gates.is_empty():
+        result.messages.append(f"no pnp units, the layers {', '.join(layers)} never overlap")
+        result.messages.append(f"no MOS gates, {poly} never crosses {diffusion}")
+        return result
+    if not emitters.is_empty() and not gates.is_empty():
+        result.messages.append(f"the cell holds both pnp units ({', '.join(layers)}) and MOS gates ({poly} over "
+                               f"{diffusion}), so it is neither a pnp nor a MOS array")
+        return result
+    if gates.is_empty():
+        return _pnp(layout, top, tech, emitters, groups, "B" if dummy is None else dummy, result)
+    return _mos(layout, top, tech, gates, "S" if dummy is None else dummy, result)
+
+
+def _pnp(layout, top, tech, emitters, groups, dummy, result):
     units = _units(layout, top, tech, emitters, (*groups, dummy), result.messages)
     for unit in units:
         if unit.net is None:
-            result.messages.append(f"the unit at ({um(layout, unit.x2, True)}, {um(layout, unit.y2, True)}) um is on none of "
+            result.messages.append(f"the unit at {_at(layout, unit.box)} um is on none of "
                                    f"{', '.join((*groups, dummy))}, so it is neither matched nor a dummy tied to {dummy}")
-    array = emitters.bbox()
+    _centroids(layout, tech, units, groups, emitters.bbox(), result)
+
+    # dummies at both ends
+    ends = (("row", "left", "right", lambda u: u.box.bottom, lambda u: u.box.top, lambda u: u.x2),
+            ("column", "bottom", "top", lambda u: u.box.left, lambda u: u.box.right, lambda u: u.y2))
+    for line, first, last, low, high, along in ends:
+        for members in _lines(units, low, high, along):
+            for end, unit in ((first, members[0]), (last, members[-1])):
+                if unit.net in groups:
+                    result.messages.append(f"no dummy at the {end} end of a {line}, the unit at "
+                                           f"{_at(layout, unit.box)} um is on {unit.net}")
+
+    result.passed = not result.messages
+    return result
+
+
+def _mos(layout, top, tech, gates, dummy, result):
+    units = _mos_units(layout, top, tech, gates, dummy, result.messages)
+    groups = sorted({unit.net for unit in units} - {None, dummy})
+    if not groups:
+        result.messages.append(f"no matched units, no unit has one terminal on {dummy} and the other on a labelled net")
+    _centroids(layout, tech, units, groups, gates.bbox(), result)
+
+    # dummies at both ends of every row
+    for members in _lines(units, lambda u: u.box.bottom, lambda u: u.box.top, lambda u: u.x2):
+        for end, unit in (("left", members[0]), ("right", members[-1])):
+            if unit.net != dummy:
+                result.messages.append(f"no dummy at the {end} end of a row, the unit at {_at(layout, unit.box)} um "
+                                       f"is {'on ' + unit.net if unit.net else 'in no group'}")
+
+    result.passed = not result.messages
+    return result
+
+
+def _centroids(layout, tech, units, groups, array, result):
     centre = (array.left + array.right, array.bottom + array.top)
     limit = 2 * steps(layout, tech.grid, "manufacturing grid")
-
-    # group centroids
     worst = 0.0
     for name in groups:
         members = [unit for unit in units if unit.net == name]
@@ -59,18 +108,9 @@ def check(path, tech, groups=("E1", "E2"), dummy="B"):
                                    f"beyond the {tech.grid * 1000:g} nm limit")
     result.figure = worst
 
-    # dummies at both ends
-    ends = (("row", "left", "right", lambda u: u.box.bottom, lambda u: u.box.top, lambda u: u.x2),
-            ("column", "bottom", "top", lambda u: u.box.left, lambda u: u.box.right, lambda u: u.y2))
-    for line, first, last, low, high, along in ends:
-        for members in _lines(units, low, high, along):
-            for end, unit in ((first, members[0]), (last, members[-1])):
-                if unit.net in groups:
-                    result.messages.append(f"no dummy at the {end} end of a {line}, the unit at "
-                                           f"({um(layout, unit.x2, True)}, {um(layout, unit.y2, True)}) um is on {unit.net}")
 
-    result.passed = not result.messages
-    return result
+def _at(layout, box):
+    return f"({um(layout, box.left + box.right, True)}, {um(layout, box.bottom + box.top, True)})"
 
 
 def _units(layout, top, tech, emitters, groups, messages):
@@ -105,17 +145,111 @@ def _units(layout, top, tech, emitters, groups, messages):
         nets = [name for name in groups if not unit.interacting(owned[name]).is_empty()]
         box = polygon.bbox()
         if len(nets) > 1:
-            messages.append(f"the emitter at ({um(layout, box.left + box.right, True)}, "
-                            f"{um(layout, box.bottom + box.top, True)}) um joins {' and '.join(nets)}")
+            messages.append(f"the emitter at {_at(layout, box)} um joins {' and '.join(nets)}")
         units.append(Unit(box, nets[0] if nets else None))
     return units
 
 
+def _mos_units(layout, top, tech, gates, dummy, messages):
+    """Each MOS unit with its group, the dummy net, or None where it is neither (and then reported).
+
+    Gates joined through uncontacted source or drain regions make one unit, so a series stack counts once, and
+    the contacted regions along its edges are its terminals."""
+    diffusion, poly = tech.role("nmos").recognition[:2]
+    cut = next((names[1] for names in tech.connectivity if names[0] == diffusion), None)
+    if cut is None:
+        raise CheckError(f"{diffusion} is not a conductor in the technology's connectivity")
+
+    # flattened so that every net is a net of the top cell
+    top.flatten(True)
+    source_drain = region(layout, top, tech, diffusion) - region(layout, top, tech, poly)
+    cuts = region(layout, top, tech, cut)
+    contacted = source_drain.overlapping(cuts)
+    labels = _labels(layout, top, tech, diffusion, poly, contacted, gates)
+
+    units = []
+    for body in (gates + source_drain.not_overlapping(cuts)).merged().each():
+        shape = db.Region(body)
+        members = gates.overlapping(shape)
+        if members.is_empty():
+            continue
+        edges = shape.edges()
+        terminals = [labels.get(polygon, frozenset()) for polygon in contacted.interacting(shape).each()
+                     if not (db.Region(polygon).edges() & edges).is_empty()]
+        gate = {labels.get(polygon, frozenset()) for polygon in members.each()}
+        box = members.bbox()
+        units.append(Unit(box, _role(f"the unit at {_at(layout, box)} um", terminals, gate, dummy, messages)))
+    return units
+
+
+def _role(unit, terminals, gate, dummy, messages):
+    if len(terminals) != 2:
+        plural = "" if len(terminals) == 1 else "s"
+        messages.append(f"{unit} has {len(terminals)} contacted source or drain region{plural} where it needs two")
+        return None
+    for label in (*terminals, *gate):
+        if len(label) > 1:
+            messages.append(f"{unit} joins {_name(label)}")
+            return None
+
+    first, second = (next(iter(label), None) for label in terminals)
+    if first == second == dummy and gate == {frozenset((dummy,))}:
+        return dummy
+    other = {first, second} - {dummy}
+    if dummy in (first, second) and len(other) == 1 and None not in other:
+        return other.pop()
+    messages.append(f"{unit} has terminals on {' and '.join(sorted(map(_name, terminals)))} and its gate on "
+                    f"{' and '.join(sorted(map(_name, gate)))}, so it is neither matched nor a dummy tied to {dummy}")
+    return None
+
+
+def _name(label):
+    return " and ".join(sorted(label)) or "an unlabelled net"
+
+
+def _labels(layout, top, tech, diffusion, poly, contacted, gates):
+    """Label texts on the net of every contacted source or drain region and of every gate, keyed by polygon."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for names in (*tech.connectivity, (poly,)):
+        for name in names:
+            if name not in layers:
+                layers[name] = l2n.make_layer(index(layout, tech, name), name)
+
+    # diffusion conducts only beside the gates, and poly is joined through the diffusion's cut
+    source_drain = layers[diffusion] - layers[poly]
+    l2n.register(source_drain, "source_drain")
+    conductors = dict(layers, **{diffusion: source_drain})
+    joins = list(tech.connectivity)
+    joins += [(poly, cut, upper) for lower, cut, upper in tech.connectivity
+              if lower == diffusion and (poly, cut, upper) not in joins]
+    for names in joins:
+        for name in names:
+            l2n.connect(conductors[name])
+        lower, cut, upper = names
+        l2n.connect(conductors[lower], conductors[cut])
+        l2n.connect(conductors[cut], conductors[upper])
+    for conductor, texts in tech.labels.items():
+        for name in texts:
+            l2n.connect(conductors[conductor], l2n.make_text_layer(index(layout, tech, name), name))
+    l2n.extract_netlist()
+
+    labels = {}
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    for net in circuit.each_net() if circuit else ():
+        label = frozenset(name for name in net.name.split(",") if name)
+        for polygon in contacted.overlapping(l2n.shapes_of_net(net, source_drain, True)).each():
+            labels[polygon] = label
+        for polygon in gates.overlapping(l2n.shapes_of_net(net, conductors[poly], True)).each():
+            labels[polygon] = label
+    return labels
+
+
 def _lines(units, low, high, along):
-    """Rows or columns: units whose emitters overlap across the line, ordered along it.
+    """Rows or columns: units whose emitters or gates overlap across the line, ordered along it.
 
     Grouping by equal centres would put a unit moved by a grid step into a line of its own and blame a missing
-    dummy, so units share a line when their emitters overlap."""
+    dummy, so units share a line when their boxes overlap."""
     lines, reach = [], None
     for unit in sorted(units, key=low):
         if lines and low(unit) < reach:

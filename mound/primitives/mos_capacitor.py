@@ -1,4 +1,7 @@
 from mound import netlist
+from mound.devices import sky130_mos
+from mound.devices.sky130_mos import Finger
+from mound.primitives import mos_array
 
 
 def build(tech, name, role, width, length, fingers):
@@ -11,3 +14,12 @@ def build(tech, name, role, width, length, fingers):
                           description=f"{role} gate capacitor of {fingers} {width:g}/{length:g} fingers",
                           generator="mound.primitives.mos_capacitor")
     return ports, text
+
+
+def draw(tech, name, role, width, length, fingers):
+    """Layout and netlist: the fingers in one row sharing their strips, inside a ring of the body's tap on BOTTOM."""
+    ports, text = build(tech, name, role, width, length, fingers)
+    row = [Finger(f"M{index + 1}", "BOTTOM", "TOP", "BOTTOM", "BOTTOM", 1, length, width) for index in range(fingers)]
+    built = sky130_mos.arrange(tech, row)
+    array = mos_array.draw(tech, name, [built], role, source="BOTTOM", body="BOTTOM", bar_net="TOP", order=["TOP"])
+    return array, text

@@ -49,6 +49,8 @@ class Tech:
     roles: dict = dataclasses.field(default_factory=dict)
     size_suffix: str = ""
     longest_channel: float | None = None
+    mos_body: str | None = None
+    primitive_top: str | None = None
 
     def layer(self, name):
         return _lookup(self.layers, name, self.name, "layer")

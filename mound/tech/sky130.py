@@ -65,6 +65,31 @@ RULES = {
     "met2_enclose_via": Rule(0.085, "m2.5"),
     "met2_area": Rule(0.0676, "m2.6"),
     "grid": Rule(0.005, "x.1b"),
+
+    # thick-oxide (g5v0d10v5) devices
+    "mv_diff_width": Rule(0.29, "difftap.14"),
+    "mv_diff_space": Rule(0.30, "difftap.15a"),
+    "mv_diff_space_tap": Rule(0.37, "difftap.15b"),
+    "mv_nwell_enclose_pdiff": Rule(0.33, "difftap.17"),
+    "mv_nwell_enclose_ntap": Rule(0.33, "difftap.19"),
+    "mv_gate_length": Rule(0.50, "poly.13"),
+    "poly_width": Rule(0.15, "poly.1a"),
+    "poly_space": Rule(0.21, "poly.2"),
+    "poly_space_diff": Rule(0.075, "poly.4"),
+    "diff_extend_gate": Rule(0.25, "poly.7"),
+    "poly_endcap": Rule(0.13, "poly.8"),
+    "diff_enclose_licon_all": Rule(0.04, "licon.5a"),
+    "poly_enclose_licon": Rule(0.05, "licon.8"),
+    "poly_enclose_licon_end": Rule(0.08, "licon.8a"),
+    "licon_space_gate": Rule(0.055, "licon.11"),
+    "poly_licon_space_pdiff": Rule(0.235, "licon.9"),
+    "npc_width": Rule(0.27, "npc.1"),
+    # the deck holds npc around a poly licon by 0.045 only in the core; 0.1 is kept everywhere
+    "npc_enclose_licon": Rule(0.10, "licon.6"),
+    "met1_enclose_mcon_all": Rule(0.03, "m1.4"),
+    "met1_enclose_via_all": Rule(0.055, "via.4a"),
+    "met2_enclose_via_all": Rule(0.055, "m2.4"),
+    "latchup_tap_distance": Rule(15.0, "LU.2"),
 }
 
 DEVICES = {
@@ -105,4 +130,7 @@ TECH = Tech(
     roles={"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5", "resistor": "res_xhigh_po", "bipolar": "pnp_05v5"},
     # the thick-oxide models are binned up to L = 20 um, so longer channels are stacks
     longest_channel=20.0,
+    # MOS devices are drawn here (mound/devices/sky130_mos.py), and no primitive draws above met2
+    mos_body="sky130_mos",
+    primitive_top="met2",
 )

@@ -204,3 +204,95 @@ def real(out):
     """The generator's own cells, written by mound.build into out."""
     build.main(["sky130", "--out", str(out)])
     return out / "sky130" / "gds"
+
+
+GATE_LENGTH = 500
+GATE_WIDTH = 1000
+CONTACTED = 600
+INNER = 400
+ISLAND_GAP = 1000
+ROW_PITCH = 4000
+
+
+def unit(drain, gate="IN", source="S", stack=1):
+    """One MOS unit as [region, gate, region, ...] from the left, a stack joined through uncontacted regions."""
+    return [source] + [gate, None] * (stack - 1) + [gate, drain]
+
+
+def dummy(net="S"):
+    return [net, net, net]
+
+
+def mirror_rows(order=("IN", "OUT1", "OUT2", "OUT1"), source="S", stack=1):
+    """Two rows of a 1:2:1 mirror, the upper one the lower turned about the array centre, dummies at every end."""
+    bottom = [dummy(source)] + [unit(net, source=source, stack=stack) for net in order] + [dummy(source)]
+    return [bottom, [island[::-1] for island in bottom[::-1]]]
+
+
+def mos_island(drawing, x, y, parts):
+    """A diffusion island with its lower left corner at (x, y), crossed by vertical gates.
+
+    parts alternates regions and gates from the left. A region is None when uncontacted, else the name of the
+    met2 pin over its contact ("" for a pin without a text), and a gate is likewise None or its pin name."""
+    start = x
+    for number, part in enumerate(parts):
+        if number % 2:
+            drawing.box("poly", x, y - 200, x + GATE_LENGTH, y + GATE_WIDTH + 750)
+            if part is not None:
+                _contact(drawing, x + GATE_LENGTH // 2, y + GATE_WIDTH + 500, part)
+            x += GATE_LENGTH
+        elif part is None:
+            x += INNER
+        else:
+            _contact(drawing, x + CONTACTED // 2, y + GATE_WIDTH // 2, part)
+            x += CONTACTED
+    drawing.box("diff", start, y, x, y + GATE_WIDTH)
+    drawing.box("nsdm", start - 125, y - 125, x + 125, y + GATE_WIDTH + 125)
+    drawing.box("hvi", start - 500, y - 500, x + 500, y + GATE_WIDTH + 1000)
+    return x
+
+
+def _contact(drawing, x, y, name):
+    for layer, half in (("licon", 85), ("li1", 165), ("mcon", 85), ("met1", 145), ("via", 75), ("met2", 160),
+                        ("met2_pin", 160)):
+        drawing.square(layer, x, y, half)
+    if name:
+        drawing.text("met2_pin", name, x, y)
+
+
+def mos_rows(drawing, rows, moves=None):
+    """Rows of islands from the bottom up, each row from the left with ISLAND_GAP between islands.
+
+    moves shifts in nm every island with a region on a net it names."""
+    moves = moves or {}
+    for number, row in enumerate(rows):
+        x = 0
+        for parts in row:
+            dx, dy = next((moves[net] for net in moves if net in parts[0::2]), (0, 0))
+            x = mos_island(drawing, x + dx, number * ROW_PITCH + dy, parts) - dx + ISLAND_GAP
+
+
+def mos_array(path, tech, rows=None, moves=None):
+    drawing = Drawing(tech)
+    mos_rows(drawing, mirror_rows() if rows is None else rows, moves)
+    return drawing.write(path)
+
+
+def pnp_and_mos(path, tech):
+    """The pnp array with one MOS dummy beside it."""
+    pnp_array(path, tech)
+    drawing = Drawing(tech)
+    drawing.layout.read(str(path))
+    mos_island(drawing, CENTRE + 4 * PITCH, CENTRE, dummy())
+    return drawing.write(path)
+
+
+def nested(source, path):
+    """A copy of a one-cell layout placed as an instance in a new top cell."""
+    layout = db.Layout()
+    layout.read(str(source))
+    inner = layout.top_cell()
+    outer = layout.create_cell("outer")
+    outer.insert(db.CellInstArray(inner.cell_index(), db.Trans(db.Vector(1000, 2000))))
+    layout.write(str(path))
+    return path
