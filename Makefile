@@ -63,12 +63,13 @@ standins:
 ledger: $(VENV)/installed
 	$(PY) -m mound.ledger $(CONFIGS)
 
-# a PNG picture of every SKY130 cell, for the figures of Primitives on SKY130
-pictures: gds
-	$(PY) -m mound.pictures $(GDS)/*.gds --out doc/pictures
-
 MATCHED := bipolar_array bipolar_array_4x4 bor33_pg_mirror bor33_nb_mirror bor33_comparator_load bor33_a1_load
-DRAWN := $(MATCHED) guard_ring bor33_pg_cap bor33_o1_cap bor33_release_cap bor33_trigger_cap
+DRAWN := $(MATCHED) guard_ring bor33_pg_cap bor33_o1_cap bor33_release_cap bor33_trigger_cap bor33_startup_pullup
+
+# a PNG picture of each cell that Primitives on SKY130 shows; the 16-tile array is left out for its file size
+PICTURES := $(filter-out bipolar_array_4x4,$(DRAWN))
+pictures: gds
+	$(PY) -m mound.pictures $(PICTURES:%=$(GDS)/%.gds) --out doc/pictures
 
 layout-checks: gds
 	$(PY) -m mound.checks centroid $(MATCHED:%=$(GDS)/%.gds)

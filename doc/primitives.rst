@@ -39,6 +39,9 @@ contacted tap ring itself is drawn by ``mound/devices/tap.py``, below both the
 guard ring and the pnp unit, whose base ring is the same drawing in the unit's
 own well.
 
+.. image:: pictures/guard_ring.png
+   :alt: guard_ring
+
 Bipolar array
 -------------
 
@@ -57,6 +60,9 @@ met1 bars join the E2 straps and the E1 straps, and below it a met1 bar joins
 the base straps. The cell ``bipolar_array`` has one tile, which is what SKY130
 needs. The cell ``bipolar_array_4x4`` has 16 tiles, the least that SG13G2
 needs, and is signed off on SKY130 as a test of the generator.
+
+.. image:: pictures/bipolar_array.png
+   :alt: bipolar_array
 
 =====  =============================================================
 Pin    Net
@@ -102,24 +108,182 @@ each ring from the device diffusion it encloses. Every device must sit inside
 a closed ring, and any piece of tap that encloses no device is reported as an
 open ring, so a ring broken into pieces fails however it was broken.
 
+Thick-oxide MOS body
+--------------------
+
+The block's transistors are nfet_g5v0d10v5 and pfet_g5v0d10v5, drawn by
+``mound/devices/sky130_mos.py`` from the layers that the decks recognise:
+diffusion, poly, the thick-oxide marker (hvi), nsdm or psdm, and for a PMOS an
+n-well. A row is a line of fingers along x, with W vertical. Neighbouring
+fingers share a contacted strip where their nets agree and the diffusion
+breaks where they do not, and the orientation of every finger is chosen to
+break it as few times as possible. A channel longer than 20 µm is a stack of
+20 µm gates joined by uncontacted diffusion. Gates on the array's gate net
+reach down to a poly bar below the row, and every other gate (a dummy's) has
+a contact head above the diffusion, tied in li1 to the strips on both sides.
+Every contacted strip carries a licon column, li1, an mcon column and met1.
+
+==================================  =========  ============================
+Dimension                           Value      Rule that sets it
+==================================  =========  ============================
+contacted strip between two gates   0.28 µm    licon.11 on both sides
+contacted strip at an island's end  0.29 µm    licon.5c, poly.7, difftap.14
+uncontacted strip inside a stack    0.30 µm    poly.2 and poly.7
+diffusion break                     0.30 µm    difftap.15a
+gate end beyond the diffusion       0.13 µm    poly.8
+head contact above the diffusion    0.25 µm    licon.9, licon.4
+poly bar below the diffusion        0.34 µm    poly.8 and poly.2
+npc around a poly contact           0.10 µm    licon.6, kept everywhere
+n-well around the n-tap ring        0.33 µm    difftap.19
+diffusion to the ring's tap         ≥ 0.47 µm  difftap.15b
+==================================  =========  ============================
+
+Strip widths are whole multiples of 10 nm, so a row's half width stays on the
+5 nm grid and rows of different widths share one centre. No MOS cell draws
+above met2, which the technology table names as the primitives' top layer.
+
+Current mirrors
+---------------
+
+A mirror is drawn on a grid of slots in rows, one finger (a whole stack) to a
+slot, with a dummy at both ends of every row. The slots are filled in pairs
+that are point-symmetric about the array centre, and the groups are dealt out
+over the pairs so that each spreads across the grid. Only one group can hold
+the centre slot, so where more than one group has an odd unit count every
+unit is split into two fingers of half the width. The emitted netlist is the
+one of the drawn array, with the split fingers and one dummy gate for every
+end. The rows and columns are chosen for the outline nearest a square, and
+the rows' estimated height is held to 25.5 µm, so that the ring around them
+stays within the 15 µm tap distance of LU.2 from every part.
+Each row has a met2 bus above it for every drain net and one below it for S.
+The buses end on met1 tracks at the left, which join the rows and carry the
+gate bar, and each port's pin sits on its bus on the routing grid. The guard
+ring is the body's tap (B): an n-tap ring in the array's well for PMOS, a
+p-tap ring for NMOS, with a via to a met2 pin on its bottom side.
+
+=====================  ======================  =========  ============  ===============
+Cell                   Ratio and unit (µm)     Fingers    Grid          Size (µm)
+=====================  ======================  =========  ============  ===============
+bor33_pg_mirror        PMOS 1:8:2:2 of 2/4     1          3 x 5         38.73 x 21.05
+bor33_nb_mirror        NMOS 1:1:1:3 of 4/20    2 of 2/20  4 x 3         109.06 x 26.82
+bor33_comparator_load  PMOS 1:1 of 4/40        2 of 2/40  4 x 1         87.32 x 22.89
+bor33_a1_load          NMOS 1:1 of 4/80        2 of 2/80  4 x 1         127.60 x 22.68
+=====================  ======================  =========  ============  ===============
+
+The A1 load, two loose stacks before, is one mirror (IN on DX, OUT1 on O1).
+
+.. image:: pictures/bor33_pg_mirror.png
+   :alt: bor33_pg_mirror
+
+.. image:: pictures/bor33_nb_mirror.png
+   :alt: bor33_nb_mirror
+
+.. image:: pictures/bor33_comparator_load.png
+   :alt: bor33_comparator_load
+
+.. image:: pictures/bor33_a1_load.png
+   :alt: bor33_a1_load
+
+MOS capacitors and the start-up pull-up
+---------------------------------------
+
+A capacitor is one row of fingers sharing their strips, all on BOTTOM, with
+the gates joined by the bar on TOP, inside a ring of the body's tap, which is
+BOTTOM too. The start-up pull-up (0.42/240, a stack of twelve gates) is drawn
+as a cell of its own, to sign off the longest stack that the block uses.
+
+=====================  ====================  ===============  =========
+Cell                   Device                Size (µm)        Area
+=====================  ====================  ===============  =========
+bor33_pg_cap           PMOS 1 x 8/20         25.38 x 13.69    347 µm²
+bor33_o1_cap           NMOS 4 x 20/20        85.94 x 25.44    2186 µm²
+bor33_release_cap      NMOS 1 x 20/18        23.25 x 25.44    591 µm²
+bor33_trigger_cap      PMOS 1 x 4/4          9.55 x 9.55      91 µm²
+bor33_startup_pullup   PMOS 0.42/240         248.53 x 5.87    1459 µm²
+=====================  ====================  ===============  =========
+
+.. image:: pictures/bor33_pg_cap.png
+   :alt: bor33_pg_cap
+
+.. image:: pictures/bor33_o1_cap.png
+   :alt: bor33_o1_cap
+
+.. image:: pictures/bor33_release_cap.png
+   :alt: bor33_release_cap
+
+.. image:: pictures/bor33_trigger_cap.png
+   :alt: bor33_trigger_cap
+
+Results of the MOS cells
+------------------------
+
+The pictures are rendered from the built GDS by ``make pictures``
+(``python -m mound.pictures``). Every cell passes DRC on both decks, LVS with sizes and extraction in
+``signoff run signoff/prims_sky130.toml`` of 2026-12-26, and the project's own
+checks: each mirror group's centroid lies 0 nm from the array centre, every
+row ends in a dummy, every ring side holds at least 10 contacts, and every pin
+lies 0 nm from the grid. The rows below are measured on the extracted
+netlists at tt, ss_cold and ff_hot, each at -40, 27 and 125 °C, with mismatch
+off. A mirror row is the output current over the input current and the unit
+ratio, with IN fed the block's current into that mirror at tt and 27 °C and
+each output held at its node's voltage in the block. A capacitor row is the
+small-signal capacitance at 1 kHz over Cox·W·L, with Cox from toxe (11.6 nm
+for the NMOS, 11.75 nm for the PMOS), at the gate's bias in the block.
+
+======================  ==================  ================  ==============
+Row                     Extracted figures   Worst at          Window
+======================  ==================  ================  ==============
+pg_mirror_out1          1.0289 to 1.0341    ff_hot, 125 °C    0.95 to 1.10
+pg_mirror_out2          1.0187 to 1.0259    ss_cold, -40 °C   0.95 to 1.10
+pg_mirror_out3          1.0380 to 1.0432    ff_hot, -40 °C    0.95 to 1.10
+nb_mirror_out1          0.9900 to 0.9910    ss_cold, -40 °C   0.95 to 1.10
+nb_mirror_out2          1.0128 to 1.0146    ss_cold, 125 °C   0.95 to 1.10
+nb_mirror_out3          0.9991 to 1.0013    ss_cold, -40 °C   0.95 to 1.10
+comparator_load_out1    1.0222 to 1.0302    ff_hot, -40 °C    0.95 to 1.10
+a1_load_out1            0.9998 to 1.0003    ss_cold, -40 °C   0.95 to 1.10
+pg_cap_ratio            0.5790 to 0.6131    ff_hot, -40 °C    0.45 to 0.75
+o1_cap_ratio            0.9372 to 0.9531    ss_cold, 125 °C   0.85 to 1.15
+release_cap_ratio       0.9816 to 0.9890    ss_cold, 125 °C   0.85 to 1.15
+trigger_cap_ratio       1.0297 to 1.0400    ff_hot, -40 °C    0.85 to 1.15
+======================  ==================  ================  ==============
+
+The mirror outputs read above 1 where they sit at a larger drain voltage than
+the input. For the PG mirror the unit's Early voltage at its 72.9 nA is about
+30.6 V, and 1 + ΔVSD/VA gives 1.034, 1.023 and 1.044 for the three outputs
+against 1.031, 1.021 and 1.040 on the schematic at tt and 27 °C. The PG
+capacitor's gate sits near threshold (PG is a diode of one mirror unit below
+VDD), so it reads well below Cox·W·L. For the release capacitor in strong
+inversion the schematic gives 1047.1 fF against a hand value of 1074.8 fF
+(Cox·W·L less the length correction of the model, plus the overlap), 2.6 %
+lower, which the inversion layer's charge centroid explains. After extraction
+the trigger capacitor, the smallest, reads about 5 % above the schematic from
+its wiring.
+
+``python -m studies.mirror_mutant`` runs the PG mirror's bench at tt and
+27 °C on a mutant netlist of the project's own with one OUT1 unit left out
+(``tests/cases/mutants``). The drawn cell reads 1.03054 and the mutant
+0.90172, outside the window. The planted fault ``mirror_unit_moved`` moves the
+first unit of the PG mirror's top row to the other end of that row after the
+bottom row is made as its mirror image, and the centroid check then finds
+OUT1, OUT2 and OUT3 1.1 to 2.0 µm off the centre.
+
 Netlist primitives of the block
 -------------------------------
 
-The block uses four more primitives whose netlists exist and whose layouts are
-not drawn yet. Each writes its subcircuit through the same template, with its
-dummies as real devices, so that the layout generator can later emit the same
-text for LVS.
+Two more primitives of the block have netlists and no layout yet. Each writes
+its subcircuit through the same template, with its dummies as real devices, so
+that the layout generator can later emit the same text for LVS.
 
 ==============  =============================================  ==============================================================
 Primitive       Ports                                          Netlist
 ==============  =============================================  ==============================================================
-mirror          IN, OUT1 to OUTn, S, B                         equal units: reference units diode-connected on IN, each output a count of units, one dummy at each end with every terminal on S
 abba_pair       DA, DB, GA, GB, S, B                           unit devices of sides A and B in the order ABBA, one dummy at each end with every terminal on B
 resistor_array  NAME_A and NAME_B of each resistor, BODY       strings of equal units in series and parallel, each string written as one device of the string's length, dummy units at both ends on BODY
-mos_capacitor   TOP, BOTTOM                                    thick-oxide gate capacitor, gates on TOP, drain, source and body of every finger on BOTTOM
 ==============  =============================================  ==============================================================
 
-A channel longer than the kit's longest binned length (20 µm on SKY130) is
-written as a series stack of equal devices whose inner nets are named after
-the device. The bipolar array takes the count of Q2 units per tile as a
-parameter, so that the block's ratio fault can cut it.
+On SG13G2, where no MOS is drawn yet, a mirror's netlist keeps its units whole
+with one dummy gate at each end. A channel longer than the kit's longest
+binned length (20 µm on SKY130, 10 µm on SG13G2) is written as a series stack
+of equal devices whose inner nets are named after the device. The bipolar
+array takes the count of Q2 units per tile as a parameter, so that the
+block's ratio fault can cut it.

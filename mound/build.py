@@ -4,21 +4,31 @@ from pathlib import Path
 from mound import sizing
 from mound import tech as kits
 from mound.blocks import bor33, render
-from mound.primitives import bipolar_array, mirror, mos_capacitor, testcells
+from mound.primitives import bipolar_array, mirror, mos_capacitor, mos_device, testcells
 
 # primitives of a block that are drawn on their own, each as the block names its subcircuit
 DRAWN = {"mirror": lambda tech, name, params: mirror.draw(tech, name, **params)[:2],
          "mos_capacitor": lambda tech, name, params: mos_capacitor.draw(tech, name, **params)}
+
+# loose devices of a block that are signed off as cells of their own, for the stacks the MOS body must draw
+LOOSE = ("startup_pullup",)
 
 
 def block_cells(tech, block):
     """The cells of a block's drawn primitives, named as in the block's netlist."""
     cells = {}
     for instance in block.instances:
+        name = f"{block.name}_{instance.name}"
         if instance.primitive in DRAWN:
-            name = f"{block.name}_{instance.name}"
             cells[name] = lambda tech, name=name, instance=instance: _drawn(tech, name, instance)
+        elif instance.name in LOOSE:
+            cells[name] = lambda tech, name=name, instance=instance: _loose(tech, name, instance)
     return cells
+
+
+def _loose(tech, name, instance):
+    array, text = mos_device.draw(tech, name, instance.primitive, instance.params["width"], instance.params["length"])
+    return array.canvas, text
 
 
 def _drawn(tech, name, instance):

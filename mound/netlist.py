@@ -21,13 +21,18 @@ def mos(tech, role, name, drain, gate, source, bulk, width, length):
     """Card lines of one transistor, as a series stack of equal devices where its channel is longer than the
     longest the kit's models bin. Inner nets of a stack are NAME_s1, NAME_s2 and so on."""
     model = tech.role(role).model
-    stack = 1
-    if tech.longest_channel and length > tech.longest_channel + 1e-9:
-        stack = math.ceil(length / tech.longest_channel - 1e-9)
-    nodes = [drain] + [f"{name}_s{index}" for index in range(1, stack)] + [source]
-    names = [name] if stack == 1 else [f"{name}_{index}" for index in range(1, stack + 1)]
+    count = stack(tech, length)
+    nodes = [drain] + [f"{name}_s{index}" for index in range(1, count)] + [source]
+    names = [name] if count == 1 else [f"{name}_{index}" for index in range(1, count + 1)]
     return [f"x{names[index]} {nodes[index]} {gate} {nodes[index + 1]} {bulk} {model} "
-            f"w={_size(tech, width)} l={_size(tech, length / stack)}" for index in range(stack)]
+            f"w={_size(tech, width)} l={_size(tech, length / count)}" for index in range(count)]
+
+
+def stack(tech, length):
+    """Devices in series that make a channel of this length on the kit."""
+    if tech.longest_channel and length > tech.longest_channel + 1e-9:
+        return math.ceil(length / tech.longest_channel - 1e-9)
+    return 1
 
 
 class Units:

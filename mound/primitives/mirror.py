@@ -79,9 +79,7 @@ def plan(tech, width, length, reference, outputs):
 
 
 def _stack(tech, length):
-    if tech.longest_channel and length > tech.longest_channel + 1e-9:
-        return math.ceil(length / tech.longest_channel - 1e-9)
-    return 1
+    return netlist.stack(tech, length)
 
 
 def rows(tech, role, width, length, arrangement, gate="IN", source="S"):
