@@ -4,11 +4,12 @@ from pathlib import Path
 from mound import sizing
 from mound import tech as kits
 from mound.blocks import bor33, render
-from mound.primitives import bipolar_array, mirror, mos_capacitor, mos_device, testcells
+from mound.primitives import abba_pair, bipolar_array, mirror, mos_capacitor, mos_device, testcells
 
 # primitives of a block that are drawn on their own, each as the block names its subcircuit
 DRAWN = {"mirror": lambda tech, name, params: mirror.draw(tech, name, **params)[:2],
-         "mos_capacitor": lambda tech, name, params: mos_capacitor.draw(tech, name, **params)}
+         "mos_capacitor": lambda tech, name, params: mos_capacitor.draw(tech, name, **params),
+         "abba_pair": lambda tech, name, params: abba_pair.draw(tech, name, **params)}
 
 # loose devices of a block that are signed off as cells of their own, for the stacks the MOS body must draw
 LOOSE = ("startup_pullup",)

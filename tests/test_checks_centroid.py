@@ -160,7 +160,7 @@ def test_mos_series_stack_is_one_unit(tmp_path):
     layout, top = load(path)
     gates = region(layout, top, TECH, "poly") & region(layout, top, TECH, "diff")
     messages = []
-    units = centroid._mos_units(layout, top, TECH, gates.merged(), "S", messages)
+    units = centroid._mos_units(layout, top, TECH, gates.merged(), "S", "S", messages)
     assert gates.count() == 20 and len(units) == 12 and not messages
     assert sorted(unit.net for unit in units) == ["IN"] * 2 + ["OUT1"] * 4 + ["OUT2"] * 2 + ["S"] * 4
 
@@ -251,3 +251,41 @@ def test_mos_array_in_a_subcell_is_read_through(tmp_path, moves, figure):
     result = centroid.check(path, TECH)
     assert result.passed == (figure == 0), result.messages
     assert result.figure == pytest.approx(figure)
+
+
+def abba_rows(order=("A", "B", "B", "A")):
+    sides = {"A": ("DA", "GA"), "B": ("DB", "GB")}
+    bottom = [layouts.dummy("B")] + [layouts.unit(sides[side][0], gate=sides[side][1]) for side in order]
+    bottom += [layouts.dummy("B")]
+    return [bottom, [island[::-1] for island in bottom[::-1]]]
+
+
+def test_abba_pair_with_dummies_on_the_body_passes(tmp_path):
+    path = layouts.mos_array(tmp_path / "abba.gds", TECH, rows=abba_rows())
+    result = centroid.check(path, TECH, dummy="B", source="S")
+    assert result.passed, result.messages
+    assert result.figure == 0
+
+
+def test_abba_pair_read_with_the_sources_as_dummies_fails(tmp_path):
+    path = layouts.mos_array(tmp_path / "abba.gds", TECH, rows=abba_rows())
+    result = centroid.check(path, TECH)
+    assert not result.passed
+    assert any("neither matched nor a dummy" in message for message in result.messages)
+
+
+def test_abba_pair_with_one_a_swapped_for_its_b_is_off_centre(tmp_path):
+    rows = abba_rows()
+    rows[0] = abba_rows(("B", "A", "B", "A"))[0]
+    path = layouts.mos_array(tmp_path / "abba.gds", TECH, rows=rows)
+    result = centroid.check(path, TECH, dummy="B", source="S")
+    assert not result.passed
+    assert any(message.startswith("centroid off: DA") for message in result.messages)
+
+
+def test_source_option_reaches_the_check(tmp_path):
+    path = layouts.mos_array(tmp_path / "abba.gds", TECH, rows=abba_rows())
+    assert main(["centroid", "--dummy", "B", "--source", "S", str(path)]) == 0
+    assert main(["centroid", str(path)]) == 1
+    with pytest.raises(SystemExit):
+        main(["ring", "--source", "S", str(path)])

@@ -107,7 +107,8 @@ def cells():
 
 def test_block_cells_are_named_as_the_block_netlist_names_them(cells):
     assert set(cells) == {"bor33_pg_mirror", "bor33_nb_mirror", "bor33_comparator_load", "bor33_a1_load",
-                          "bor33_pg_cap", "bor33_o1_cap", "bor33_release_cap", "bor33_trigger_cap", "bor33_startup_pullup"}
+                          "bor33_pg_cap", "bor33_o1_cap", "bor33_release_cap", "bor33_trigger_cap", "bor33_startup_pullup",
+                          "bor33_a1_pair", "bor33_comparator_pair"}
     for name, (_, text) in cells.items():
         assert f".subckt {name} " in text
 
@@ -138,3 +139,30 @@ def test_cells_are_whole_on_the_manufacturing_grid(cells):
                 if shape.is_box():
                     box = shape.box
                     assert all(value % step == 0 for value in (box.left, box.bottom, box.right, box.top)), name
+
+
+def test_abba_pattern_and_crossed_rows():
+    from mound.primitives import abba_pair
+    assert abba_pair.pattern(6) == list("ABBAAB")
+    grid = abba_pair.plan(TECH, 10, 10, 14)
+    flat = [side for row in grid for side in row]
+    assert len(grid) == 2 and flat == flat[::-1]
+    assert flat.count("A") == flat.count("B") == 14
+    assert abba_pair.plan(TECH, 10, 4, 2) == [list("ABBA")]
+
+
+def test_drawn_pair_netlist_has_body_dummies_and_a_shared_source():
+    from mound.primitives import abba_pair
+    _, text = abba_pair.build(TECH, "p", "pmos", 10, 10, 14)
+    cards = [line.split() for line in text.splitlines() if line.startswith("x")]
+    units = [card for card in cards if card[1] != "B"]
+    assert sorted({(card[1], card[2], card[3]) for card in units}) == [("DA", "GA", "S"), ("DB", "GB", "S")]
+    assert sum(card[1] == "DA" for card in units) == sum(card[1] == "DB" for card in units) == 14
+    assert all(card[1:5] == ["B", "B", "B", "B"] for card in cards if card[1] == "B")
+
+
+def test_pair_netlist_where_no_mos_is_drawn_keeps_its_order():
+    from mound.primitives import abba_pair
+    _, text = abba_pair.build(kits.get("sg13g2"), "p", "nmos", 10, 4, 2)
+    drains = [line.split()[1] for line in text.splitlines() if line.startswith("x")]
+    assert drains == ["B", "DA", "DB", "DB", "DA", "B"]

@@ -14,10 +14,12 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--dummy", metavar="NET", help="net of the centroid check's dummy units "
                         "(default B in a pnp array, S in a MOS array)")
+    parser.add_argument("--source", metavar="NET", help="net of the matched units' sources in a MOS array "
+                        "(default the dummy net)")
     args = parser.parse_args(argv)
-    if args.dummy is not None and args.check != "centroid":
-        parser.error("--dummy applies to the centroid check only")
-    options = {} if args.dummy is None else {"dummy": args.dummy}
+    options = {name: value for name, value in (("dummy", args.dummy), ("source", args.source)) if value is not None}
+    if options and args.check != "centroid":
+        parser.error(f"--{next(iter(options))} applies to the centroid check only")
     try:
         tech = kits.get(args.kit)
     except kits.UnknownKit as error:

@@ -20,11 +20,11 @@ class Unit:
         return self.box.bottom + self.box.top
 
 
-def check(path, tech, groups=("E1", "E2"), dummy=None):
+def check(path, tech, groups=("E1", "E2"), dummy=None, source=None):
     """Centroids and end dummies of a pnp array or of a MOS array, whichever the cell holds.
 
     groups names the emitter nets of a pnp array. The groups of a MOS array are the labelled nets its units
-    drain into. dummy defaults to B for a pnp array and S for a MOS array."""
+    drain into from `source`. dummy defaults to B for a pnp array and S for a MOS array, and source to dummy."""
     layout, top = load(path)
     result = Result("centroid", str(path), False, "worst centroid distance from the array centre", None, "nm")
     layers = tech.device("pnp_05v5").params["emitter_layers"]
@@ -45,7 +45,8 @@ def check(path, tech, groups=("E1", "E2"), dummy=None):
         return result
     if gates.is_empty():
         return _pnp(layout, top, tech, emitters, groups, "B" if dummy is None else dummy, result)
-    return _mos(layout, top, tech, gates, "S" if dummy is None else dummy, result)
+    dummy = "S" if dummy is None else dummy
+    return _mos(layout, top, tech, gates, dummy, dummy if source is None else source, result)
 
 
 def _pnp(layout, top, tech, emitters, groups, dummy, result):
@@ -70,11 +71,11 @@ def _pnp(layout, top, tech, emitters, groups, dummy, result):
     return result
 
 
-def _mos(layout, top, tech, gates, dummy, result):
-    units = _mos_units(layout, top, tech, gates, dummy, result.messages)
+def _mos(layout, top, tech, gates, dummy, source, result):
+    units = _mos_units(layout, top, tech, gates, dummy, source, result.messages)
     groups = sorted({unit.net for unit in units} - {None, dummy})
     if not groups:
-        result.messages.append(f"no matched units, no unit has one terminal on {dummy} and the other on a labelled net")
+        result.messages.append(f"no matched units, no unit has one terminal on {source} and the other on a labelled net")
     _centroids(layout, tech, units, groups, gates.bbox(), result)
 
     # dummies at both ends of every row
@@ -150,7 +151,7 @@ def _units(layout, top, tech, emitters, groups, messages):
     return units
 
 
-def _mos_units(layout, top, tech, gates, dummy, messages):
+def _mos_units(layout, top, tech, gates, dummy, source, messages):
     """Each MOS unit with its group, the dummy net, or None where it is neither (and then reported).
 
     Gates joined through uncontacted source or drain regions make one unit, so a series stack counts once, and
@@ -178,11 +179,11 @@ def _mos_units(layout, top, tech, gates, dummy, messages):
                      if not (db.Region(polygon).edges() & edges).is_empty()]
         gate = {labels.get(polygon, frozenset()) for polygon in members.each()}
         box = members.bbox()
-        units.append(Unit(box, _role(f"the unit at {_at(layout, box)} um", terminals, gate, dummy, messages)))
+        units.append(Unit(box, _role(f"the unit at {_at(layout, box)} um", terminals, gate, dummy, source, messages)))
     return units
 
 
-def _role(unit, terminals, gate, dummy, messages):
+def _role(unit, terminals, gate, dummy, source, messages):
     if len(terminals) != 2:
         plural = "" if len(terminals) == 1 else "s"
         messages.append(f"{unit} has {len(terminals)} contacted source or drain region{plural} where it needs two")
@@ -195,8 +196,8 @@ def _role(unit, terminals, gate, dummy, messages):
     first, second = (next(iter(label), None) for label in terminals)
     if first == second == dummy and gate == {frozenset((dummy,))}:
         return dummy
-    other = {first, second} - {dummy}
-    if dummy in (first, second) and len(other) == 1 and None not in other:
+    other = {first, second} - {source}
+    if source in (first, second) and len(other) == 1 and None not in other and dummy not in other:
         return other.pop()
     messages.append(f"{unit} has terminals on {' and '.join(sorted(map(_name, terminals)))} and its gate on "
                     f"{' and '.join(sorted(map(_name, gate)))}, so it is neither matched nor a dummy tied to {dummy}")

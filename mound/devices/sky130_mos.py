@@ -148,12 +148,15 @@ def arrange(tech, fingers, symmetric=False):
 
 @dataclasses.dataclass(frozen=True)
 class Vertical:
-    """Heights from the bottom of a row's diffusion: the gate bar below it and the gate heads above it."""
+    """Heights from the bottom of a row's diffusion: the gate bar below it, the gate heads above it and the
+    second gate bar above the heads."""
 
     head_licon: float
     head_top: float
     bar_top: float
     bar_bottom: float
+    upper_bottom: float
+    upper_top: float
 
 
 def vertical(tech, width):
@@ -163,14 +166,17 @@ def vertical(tech, width):
     head_top = head_licon + licon + tech.rule("poly_enclose_licon_end")
     bar_top = -(endcap + tech.rule("poly_space"))
     bar_height = licon + 2 * tech.rule("poly_enclose_licon_end") + 0.07
-    return Vertical(round(head_licon, 6), round(head_top, 6), round(bar_top, 6), round(bar_top - bar_height, 6))
+    upper_bottom = tech.ceil(head_top + tech.rule("poly_space") + 0.04)
+    return Vertical(round(head_licon, 6), round(head_top, 6), round(bar_top, 6), round(bar_top - bar_height, 6),
+                    round(upper_bottom, 6), round(upper_bottom + bar_height, 6))
 
 
-def draw_row(canvas, row, x0, y0, role, bar_net):
+def draw_row(canvas, row, x0, y0, role, bar_net, upper_net=None):
     """Diffusion, implant, gates and contacted strips of one row whose diffusion starts at (x0, y0).
 
-    Gates on `bar_net` reach down to the gate bar, which the caller draws; every other gate gets a head contact above
-    the diffusion, tied in li1 to the strips on both sides. Returns the met1 column of every contacted strip."""
+    Gates on `bar_net` reach down to the gate bar and gates on `upper_net` up to the upper bar, which the caller
+    draws; every other gate gets a head contact above the diffusion, tied in li1 to the strips on both sides.
+    Returns the met1 column of every contacted strip."""
     tech = canvas.tech
     width = row.fingers[0].width
     where = vertical(tech, width)
@@ -191,6 +197,8 @@ def draw_row(canvas, row, x0, y0, role, bar_net):
         left, right = x0 + gate.x0, x0 + gate.x1
         if gate.finger.gate == bar_net:
             canvas.box("poly", left, y0 + where.bar_top, right, y0 + width + endcap)
+        elif gate.finger.gate == upper_net:
+            canvas.box("poly", left, y0 - endcap, right, y0 + where.upper_bottom)
         else:
             canvas.box("poly", left, y0 - endcap, right, y0 + where.head_top)
             middle = tech.snap((left + right) / 2)

@@ -6,8 +6,9 @@ from mound.devices import sky130_mos
 from mound.devices.sky130_mos import Finger
 from mound.primitives import mos_array
 
-# the array's height stays within twice this share of the latch-up distance, so that a ring around it ties every part
-HEIGHT_SHARE = 0.85
+# estimated height of a row beyond its diffusion (buses and bars), and from a ring to the nearest row's diffusion
+ROW_EXTRA = 4.5
+RING_GAP = 2.5
 
 
 @dataclasses.dataclass
@@ -43,8 +44,7 @@ def plan(tech, width, length, reference, outputs):
     # the grid of slots whose drawn outline is nearest a square, with as few dummy slots as can be
     stack = _stack(tech, length)
     unit_x = length + (stack - 1) * 0.3 + 0.3
-    row_y = width / fingers + 4.0
-    tallest = 2 * HEIGHT_SHARE * tech.rule("latchup_tap_distance")
+    row_y = width / fingers + ROW_EXTRA
     best = None
     for rows in range(1, total + 1):
         if odd and rows % 2 == 0:
@@ -52,7 +52,7 @@ def plan(tech, width, length, reference, outputs):
         columns = math.ceil(total / rows)
         while (odd and rows * columns % 2 == 0) or rows * columns // 2 < pairs:
             columns += 1
-        if rows * row_y > tallest and rows > 1:
+        if not fits_latchup(tech, width / fingers, rows):
             break
         waste = rows * columns - total
         aspect = abs(math.log((columns + 2) * unit_x / (rows * row_y)))
@@ -76,6 +76,13 @@ def plan(tech, width, length, reference, outputs):
         flat[half] = odd[0] if odd else "dummy"
     grid = [flat[row * columns:(row + 1) * columns] for row in range(rows)]
     return Plan(fingers, grid)
+
+
+def fits_latchup(tech, width, rows):
+    """Whether every row's diffusion lies within the tap distance of the ring above or below the rows."""
+    pitch = width + ROW_EXTRA
+    farthest = max(min(row, rows - 1 - row) * pitch + RING_GAP + width for row in range(rows))
+    return rows == 1 or farthest <= tech.rule("latchup_tap_distance") - 1.0
 
 
 def _stack(tech, length):

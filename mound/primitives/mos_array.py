@@ -30,11 +30,11 @@ def grid_down(value, pitch):
     return round(math.floor(value / pitch + 1e-9) * pitch, 6)
 
 
-def draw(tech, name, rows, role, source, body, bar_net, down=(), order=()):
+def draw(tech, name, rows, role, source, body, bar_net, down=(), order=(), upper_net=None):
     """Draw rows of fingers as one array inside a guard ring of the body's tap.
 
     `rows` are sky130_mos.Row objects, drawn top to bottom, each centred on the same vertical axis. Gates on
-    `bar_net` are joined by a poly bar below their row. Strips on a net in `down` reach a met2 bus below the row,
+    `bar_net` are joined by a poly bar below their row, and those on `upper_net` by one above it. Strips on a net in `down` reach a met2 bus below the row,
     every other strip one above it. Every net is carried to a met1 track left of the array, where its pin sits on
     met2 on the routing grid; `order` lists the nets of the tracks from the left, the rest follow by name."""
     canvas = Canvas.new(tech, name)
@@ -50,13 +50,14 @@ def draw(tech, name, rows, role, source, body, bar_net, down=(), order=()):
     # row frame: buses on whole tracks, the diffusion between the buses below and above
     below = len(down_nets)
     diff_bottom = tech.snap(-where.bar_bottom + 0.3 + max(0, below - 1) * track)
-    first_up = grid_up(diff_bottom + where.head_top + 0.3, track)
+    top_poly = where.upper_top if upper_net else where.head_top
+    first_up = grid_up(diff_bottom + top_poly + 0.3, track)
     pitch = round(first_up + len(up_nets) * track, 6)
     if not up_nets:
-        pitch = grid_up(diff_bottom + where.head_top + 0.5, track)
+        pitch = grid_up(diff_bottom + top_poly + 0.5, track)
 
     # tracks left of the array, every net that has a bus or a bar
-    nets = _ordered(set(up_nets) | set(down_nets) | {bar_net}, order)
+    nets = _ordered(set(up_nets) | set(down_nets) | {bar_net} | ({upper_net} if upper_net else set()), order)
     busless = [net for net in nets if net not in up_nets and net not in down_nets]
     nets = busless + [net for net in nets if net not in busless]
     widest = max(row.width for row in rows)
@@ -76,7 +77,7 @@ def draw(tech, name, rows, role, source, body, bar_net, down=(), order=()):
         x0 = round(-row.width / 2, 6)
         y0 = round(base + diff_bottom, 6)
         origins.append((x0, y0))
-        columns = sky130_mos.draw_row(canvas, row, x0, y0, role, bar_net)
+        columns = sky130_mos.draw_row(canvas, row, x0, y0, role, bar_net, upper_net)
 
         # buses and the strips' met1
         buses = {net: round(base + position * track, 6) for position, net in enumerate(down_nets)}
@@ -96,15 +97,17 @@ def draw(tech, name, rows, role, source, body, bar_net, down=(), order=()):
             _via(canvas, tracks[net], y)
             span[net] = [min(span[net][0], y), max(span[net][1], y)]
 
-        # gate bar with its contact on the track
-        bar_gates = [gate for gate in row.gates if gate.finger.gate == bar_net]
-        if bar_gates:
-            x = tracks[bar_net]
-            bottom, top = y0 + where.bar_bottom, y0 + where.bar_top
+        # gate bars with their contacts on the tracks
+        for net, low, high in ((bar_net, where.bar_bottom, where.bar_top), (upper_net, where.upper_bottom, where.upper_top)):
+            bar_gates = [gate for gate in row.gates if net and gate.finger.gate == net]
+            if not bar_gates:
+                continue
+            x = tracks[net]
+            bottom, top = y0 + low, y0 + high
             canvas.box("poly", x - 0.2, bottom, x0 + max(gate.x1 for gate in bar_gates), top)
             middle = tech.snap((bottom + top) / 2)
             _poly_contact(canvas, x, middle)
-            span[bar_net] = [min(span[bar_net][0], middle), max(span[bar_net][1], middle)]
+            span[net] = [min(span[net][0], middle), max(span[net][1], middle)]
 
     # tracks, and the pin of every net on its track
     pins = {}
