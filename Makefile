@@ -65,8 +65,9 @@ ledger: $(VENV)/installed
 
 MATCHED := bipolar_array bipolar_array_4x4 bor33_pg_mirror bor33_nb_mirror bor33_comparator_load bor33_a1_load
 PAIRS := bor33_a1_pair bor33_comparator_pair
-DRAWN := $(MATCHED) $(PAIRS) guard_ring bor33_pg_cap bor33_o1_cap bor33_release_cap bor33_trigger_cap \
-	bor33_startup_pullup
+RESISTORS := bor33_core_resistors bor33_divider
+DRAWN := $(MATCHED) $(PAIRS) $(RESISTORS) guard_ring bor33_pg_cap bor33_o1_cap bor33_release_cap \
+	bor33_trigger_cap bor33_startup_pullup
 
 # a PNG picture of each cell that Primitives on SKY130 shows; the 16-tile array is left out for its file size
 PICTURES := $(filter-out bipolar_array_4x4,$(DRAWN))
@@ -76,6 +77,7 @@ pictures: gds
 layout-checks: gds
 	$(PY) -m mound.checks centroid $(MATCHED:%=$(GDS)/%.gds)
 	$(PY) -m mound.checks centroid --dummy B --source S $(PAIRS:%=$(GDS)/%.gds)
+	$(PY) -m mound.checks centroid $(RESISTORS:%=$(GDS)/%.gds)
 	$(PY) -m mound.checks ring $(DRAWN:%=$(GDS)/%.gds)
 	$(PY) -m mound.checks pins $(DRAWN:%=$(GDS)/%.gds)
 

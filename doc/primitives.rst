@@ -184,6 +184,59 @@ The A1 load, two loose stacks before, is one mirror (IN on DX, OUT1 on O1).
 .. image:: pictures/bor33_a1_load.png
    :alt: bor33_a1_load
 
+ABBA pairs
+----------
+
+A pair is drawn on the same body as the mirrors, in rows of the order ABBA,
+so that each pair of equal units shares its drain and each pair of different
+units shares the source S, and the diffusion never breaks inside a row. With
+more than one row, the lower half of the rows is the upper half turned about
+the array centre, which crosses the rows' order (ABBA over BAAB). A's gates
+reach down to a poly bar below each row and B's up to a second bar above the
+dummy heads. The dummy at each end of every row has every terminal on the
+body B, as the pair's netlist has always written it, so it stands on an island
+of its own beside the row. The rows are as many as keep the outline nearest a
+square while every row stays within the tap distance of the ring above or
+below it, which for the 10 µm wide A1 units allows two rows.
+
+======================  ===========================  ===================  ===============  =========
+Cell                    Units                        Rows                 Size (µm)        Area
+======================  ===========================  ===================  ===============  =========
+bor33_a1_pair           PMOS 14 a side of 10/10      2, ABBA over BAAB    173.36 x 31.63   5483 µm²
+bor33_comparator_pair   NMOS 2 a side of 10/4        1, ABBA              35.05 x 17.16    601 µm²
+======================  ===========================  ===================  ===============  =========
+
+.. image:: pictures/bor33_a1_pair.png
+   :alt: bor33_a1_pair
+
+.. image:: pictures/bor33_comparator_pair.png
+   :alt: bor33_comparator_pair
+
+Each pair has a row of its drain-current ratio I(DA)/I(DB) at equal gate and
+drain voltages, with S fed the block's tail current (148.85 nA from the PG
+mirror into A1, 150.09 nA into the NB mirror from the comparator), held to 1
+within 1 % at every corner and temperature with the mismatch off. Every unit
+then sits at the same voltages, so the ratio is that of the units: one unit
+fewer on side A reads 13/14 = 0.929 on A1 and 1/2 on the comparator, and a
+unit of side A wired to side B 13/15 = 0.867 and 1/3
+(``python -m studies.pair_mutant`` on four mutant netlists of the project's
+own in ``tests/cases/mutants``, at tt and 27 °C, each failing its row). The
+drawn cells read 1.00000 there. After extraction the A1 pair reads 1 at every
+point and the comparator pair up to 1.00102 at 125 °C, where the drain
+junctions leak and DA's two end diffusions are twice the area of DB's shared
+one. The planted fault ``abba_swap`` swaps the first A of the top row with the
+B beside it, and the centroid check then finds DA 0.84 µm and DB 0.63 µm off
+the centre of the A1 pair.
+
+The A1 pair's input offset, over 200 samples at tt and 27 °C in five seed sets
+of 40 (seeds 1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040 and 40001
+to 40040), is 0.486 mV (95 % interval 0.443 to 0.539 mV), 1.073 times the
+Pelgrom value of 0.454 mV from the kit's threshold coefficient of 12 mV·µm and
+14 units of 100 µm² a side (``python -m studies.pair_offset``, table in
+Offset of A1's input pair). The sets give 0.403, 0.396, 0.481, 0.473 and
+0.642 mV. The last lies high for a set of 40 (1.41 times the hand value) from
+a broad spread, not from one sample.
+
 MOS capacitors and the start-up pull-up
 ---------------------------------------
 
@@ -270,19 +323,19 @@ OUT1, OUT2 and OUT3 1.1 to 2.0 µm off the centre.
 Netlist primitives of the block
 -------------------------------
 
-Two more primitives of the block have netlists and no layout yet. Each writes
-its subcircuit through the same template, with its dummies as real devices, so
+One more primitive of the block has a netlist and no layout yet. It writes its
+subcircuit through the same template, with its dummies as real devices, so
 that the layout generator can later emit the same text for LVS.
 
 ==============  =============================================  ==============================================================
 Primitive       Ports                                          Netlist
 ==============  =============================================  ==============================================================
-abba_pair       DA, DB, GA, GB, S, B                           unit devices of sides A and B in the order ABBA, one dummy at each end with every terminal on B
 resistor_array  NAME_A and NAME_B of each resistor, BODY       strings of equal units in series and parallel, each string written as one device of the string's length, dummy units at both ends on BODY
 ==============  =============================================  ==============================================================
 
 On SG13G2, where no MOS is drawn yet, a mirror's netlist keeps its units whole
-with one dummy gate at each end. A channel longer than the kit's longest
+with one dummy gate at each end, and a pair's its single row of ABBA with one
+dummy unit at each end. A channel longer than the kit's longest
 binned length (20 µm on SKY130, 10 µm on SG13G2) is written as a series stack
 of equal devices whose inner nets are named after the device. The bipolar
 array takes the count of Q2 units per tile as a parameter, so that the

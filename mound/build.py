@@ -4,12 +4,14 @@ from pathlib import Path
 from mound import sizing
 from mound import tech as kits
 from mound.blocks import bor33, render
-from mound.primitives import abba_pair, bipolar_array, mirror, mos_capacitor, mos_device, testcells
+from mound.primitives import mos_array
+from mound.primitives import abba_pair, bipolar_array, mirror, mos_capacitor, mos_device, resistor_array, testcells
 
 # primitives of a block that are drawn on their own, each as the block names its subcircuit
 DRAWN = {"mirror": lambda tech, name, params: mirror.draw(tech, name, **params)[:2],
          "mos_capacitor": lambda tech, name, params: mos_capacitor.draw(tech, name, **params),
-         "abba_pair": lambda tech, name, params: abba_pair.draw(tech, name, **params)}
+         "abba_pair": lambda tech, name, params: abba_pair.draw(tech, name, **params),
+         "resistor_array": lambda tech, name, params: _canvas(resistor_array.draw(tech, name, **params))}
 
 # loose devices of a block that are signed off as cells of their own, for the stacks the MOS body must draw
 LOOSE = ("startup_pullup",)
@@ -25,6 +27,12 @@ def block_cells(tech, block):
         elif instance.name in LOOSE:
             cells[name] = lambda tech, name=name, instance=instance: _loose(tech, name, instance)
     return cells
+
+
+def _canvas(drawn):
+    """A resistor array returns its canvas itself; the other primitives return an array that holds one."""
+    canvas, text, _ = drawn
+    return mos_array.Array(canvas, [], [], {}, None), text
 
 
 def _loose(tech, name, instance):

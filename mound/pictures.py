@@ -60,6 +60,7 @@ SKY130 = {
     "nsdm": Style(0x40a0a0, "none"),
     "npc": Style(0xc08040, "none"),
     "rpm": Style(0x6a6ad0, "none"),
+    "urpm": Style(0x6a6ad0, "none"),
     "nwell": Style(0xc8a000, "none", width=2),
     "hvi": Style(0x909090, "none"),
     "pnp_marker": Style(0x8a4fc0, "none", width=2),

@@ -53,16 +53,16 @@ def holds(value, limits):
     return low <= value <= high
 
 
-def drawn_run(out):
+def drawn_run(out, bench=BENCH):
     """Runs the bench on the drawn cell and returns its run folder."""
-    command = ["signoff", "sim", CONFIG, BENCH, "--schematic", "--corner", "tt", "--at", "temp=27", "-j", "1",
+    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--corner", "tt", "--at", "temp=27", "-j", "1",
                "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise StudyError(f"signoff sim failed (exit {done.returncode}): {done.stdout[-300:]}{done.stderr[-300:]}")
-    runs = sorted((Path(out) / "spec" / BENCH).glob("tt_temp_27*"))
+    runs = sorted((Path(out) / "spec" / bench).glob("tt_temp_27*"))
     if len(runs) != 1:
-        raise StudyError(f"{out} holds {len(runs)} tt runs at 27 C of {BENCH}")
+        raise StudyError(f"{out} holds {len(runs)} tt runs at 27 C of {bench}")
     return runs[0]
 
 

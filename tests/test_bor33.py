@@ -229,8 +229,9 @@ def test_quieted_keeps_the_mismatch_of_the_kept_instances_only(text):
     _, changed = kit_lines(quiet)
     loud = [line for line in changed if not line.endswith(mismatch.QUIET["sky130"])]
     load = operating._body(text, "bor33_a1_load")[0]
+    divider = operating._body(text, "bor33_divider")[0]
     assert len(changed) == len(lines)
-    assert len(loud) == 7 + load.count(" sky130_fd_pr__nfet_g5v0d10v5 ")
+    assert len(loud) == divider.count("\nxR") + load.count(" sky130_fd_pr__nfet_g5v0d10v5 ")
     assert all(line.startswith("xR") or line in load for line in loud)
 
 

@@ -289,3 +289,193 @@ def test_source_option_reaches_the_check(tmp_path):
     assert main(["centroid", str(path)]) == 1
     with pytest.raises(SystemExit):
         main(["ring", "--source", "S", str(path)])
+
+
+def res_check(tmp_path, **options):
+    return centroid.check(layouts.res_array(tmp_path / "divider.gds", TECH, **options), TECH)
+
+
+def res_row(**strings):
+    """The default row with some of its resistors' strips replaced, by letter."""
+    default = {"A": ("R1", layouts.series("R1", 4)), "B": ("R2", layouts.series("R2", 4))}
+    return layouts.res_row(strings=dict(default, **strings))
+
+
+def test_res_array_passes(tmp_path, capsys):
+    path = layouts.res_array(tmp_path / "divider.gds", TECH)
+    result = centroid.check(path, TECH)
+    assert result.passed, result.messages
+    assert result.figure == 0
+    assert main(["centroid", str(path)]) == 0
+    assert capsys.readouterr().out.startswith("PASS centroid")
+
+
+# the moved strips set the top or bottom of the array, so a move in y shifts the array centre by half of it
+@pytest.mark.parametrize("move", [(5, 0), (-5, 0), (0, 10), (0, -10)])
+def test_res_one_grid_step_passes(tmp_path, move):
+    result = res_check(tmp_path, moves={"R1": move})
+    assert result.passed, result.messages
+    assert result.figure == pytest.approx(5)
+
+
+@pytest.mark.parametrize("move, figure, names", [((6, 0), 6, ["R1"]), ((-6, 0), 6, ["R1"]),
+                                                 ((0, 11), 5.5, ["R1", "R2"]), ((0, -12), 6, ["R1", "R2"])])
+def test_res_one_step_and_a_nanometre_fails(tmp_path, move, figure, names):
+    result = res_check(tmp_path, moves={"R1": move})
+    assert not result.passed
+    assert [message.split()[2] for message in result.messages if message.startswith("centroid off")] == names
+    assert len(result.messages) == len(names)
+    assert result.figure == pytest.approx(figure)
+
+
+def test_res_strips_of_one_resistor_on_one_side_fail(tmp_path):
+    result = res_check(tmp_path, rows=[layouts.res_row("DAAAABBBBD")])
+    assert not result.passed
+    assert [message.split()[2] for message in result.messages] == ["R1", "R2"]
+    assert result.messages[0].startswith("centroid off: R1 lies 3000 nm")
+    assert result.figure == pytest.approx(3000)
+
+
+@pytest.mark.parametrize("moves, name", [({"R1": (6, 0), "R2": (8, 0)}, "R2"), ({"R1": (8, 0), "R2": (6, 0)}, "R1")])
+def test_res_worst_resistor_is_reported_in_either_order(tmp_path, moves, name):
+    result = res_check(tmp_path, moves=moves)
+    assert not result.passed
+    assert result.figure == pytest.approx(8)
+    off = [message for message in result.messages if message.startswith("centroid off")]
+    assert len(off) == 2
+    assert [message for message in off if " 8 nm " in message][0].startswith(f"centroid off: {name}")
+
+
+@pytest.mark.parametrize("order, ends", [("ABBAABBAD", ["left"]), ("DABBAABBA", ["right"]),
+                                         ("ABBAABBA", ["left", "right"])])
+def test_res_row_end_without_dummy_fails(tmp_path, order, ends):
+    result = res_check(tmp_path, rows=[layouts.res_row(order)])
+    assert not result.passed
+    found = [message for message in result.messages if message.startswith("no dummy at")]
+    assert [message.split()[4] for message in found] == ends
+    assert all(message.endswith("is on R1") for message in found)
+    assert any("centroid off" in message for message in result.messages) == (len(ends) == 1)
+
+
+def test_res_string_with_its_ports_swapped_passes(tmp_path):
+    result = res_check(tmp_path, rows=[res_row(B=("R2", layouts.series("R2", 4, swapped=True)))])
+    assert result.passed, result.messages
+
+
+@pytest.mark.parametrize("strips, found", [
+    ([tuple(net.lower() for net in strip) for strip in layouts.series("R1", 4)], "no labels"),
+    ([tuple("R1_MID" if net == "r1.2" else net for net in strip) for strip in layouts.series("R1", 4)],
+     "the labels R1_A, R1_B and R1_MID"),
+    ([tuple("R3_B" if net == "R1_B" else net for net in strip) for strip in layouts.series("R1", 4)],
+     "the labels R1_A and R3_B"),
+])
+def test_res_group_without_its_two_ports_fails(tmp_path, strips, found):
+    result = res_check(tmp_path, rows=[res_row(A=("R1", strips))])
+    assert not result.passed
+    assert any(message.startswith("the group of 4 strips that includes the one at (1.5, ")
+               and message.endswith(f"carries {found}, where a resistor needs exactly two ports NAME_A and NAME_B")
+               for message in result.messages)
+    assert not any("centroid off: R2" in message for message in result.messages)
+
+
+def test_res_parallel_strings_are_one_resistor(tmp_path):
+    path = layouts.res_array(tmp_path / "divider.gds", TECH, rows=[res_row(A=("R1", layouts.parallel("R1", 2, 2)))])
+    result = centroid.check(path, TECH)
+    assert result.passed, result.messages
+    layout, top = load(path)
+    bodies = (region(layout, top, TECH, "poly") & region(layout, top, TECH, "poly_res")).merged()
+    messages = []
+    units = centroid._strips(layout, top, TECH, bodies, "BODY", messages)
+    assert not messages
+    assert [unit.net for unit in units] == ["BODY", "R1", "R2", "R2", "R1", "R1", "R2", "R2", "R1", "BODY"]
+
+
+def test_res_strings_with_one_name_but_apart_fail(tmp_path):
+    strips = [tuple(f"{net}#{number // 2}" if net.isupper() else net for net in strip)
+              for number, strip in enumerate(layouts.parallel("R1", 2, 2))]
+    result = res_check(tmp_path, rows=[res_row(A=("R1", strips))])
+    assert not result.passed
+    assert result.messages == ["R1 is drawn as 2 separate groups of strips, with strips at (1.5, 5.08) and "
+                               "(7.5, 5.08) um"]
+
+
+@pytest.mark.parametrize("upper_order, passed", [("DABBAABBAD", True), ("DABBAABBA", False)])
+def test_res_strings_across_two_rows_need_dummies_at_every_end(tmp_path, upper_order, passed):
+    strings = [{letter: (name, layouts.series(name, 8)[half * 4:half * 4 + 4])
+                for letter, name in (("A", "R1"), ("B", "R2"))} for half in (0, 1)]
+    result = res_check(tmp_path, rows=[layouts.res_row(strings=strings[0]), layouts.res_row(upper_order, strings[1])])
+    assert result.passed == passed, result.messages
+    if not passed:
+        assert len(result.messages) == 1
+        assert result.messages[0].startswith("no dummy at the right end of a row, the unit at (12, ")
+        assert result.messages[0].endswith("is on R1")
+
+
+def test_res_strip_from_a_port_to_the_dummy_net_fails(tmp_path):
+    strips = layouts.series("R1", 4)
+    strips[3] = ("R1_B", "BODY")
+    result = res_check(tmp_path, rows=[res_row(A=("R1", strips))])
+    assert not result.passed
+    assert any(message.endswith("has one head on BODY and the other on R1_B, so it is neither in a resistor nor a "
+                                "dummy tied to BODY") for message in result.messages)
+
+
+def test_res_shorted_strip_fails(tmp_path):
+    strips = layouts.series("R1", 4)
+    strips[3] = ("R1_B", "R1_B")
+    result = res_check(tmp_path, rows=[res_row(A=("R1", strips))])
+    assert not result.passed
+    assert any(message.endswith("has both heads on R1_B, so it carries no current") for message in result.messages)
+
+
+def test_res_strip_on_an_open_net_fails(tmp_path):
+    strips = [("R1_A", "r1.1"), ("R1_B", "r1.1"), ("R1_A", "r1.2"), ("R1_B", "r1.3")]
+    result = res_check(tmp_path, rows=[res_row(A=("R1", strips))])
+    assert not result.passed
+    assert result.messages == [f"the strip at ({x}, 5.08) um ends on a net that no other strip or port reaches"
+                               for x in ("7.5", "12")]
+
+
+def test_res_strip_without_a_head_fails(tmp_path):
+    rows = [layouts.res_row()]
+    rows[0][0] = ("BODY", "BODY", None)
+    result = res_check(tmp_path, rows=rows)
+    assert not result.passed
+    assert result.messages[0] == "the strip at (0, 5.08) um has 1 contact head where it needs two"
+    assert result.messages[1].startswith("no dummy at the left end of a row")
+
+
+def test_res_dummy_net_is_chosen_on_the_command_line(tmp_path, capsys):
+    path = layouts.res_array(tmp_path / "divider.gds", TECH, rows=[layouts.res_row(dummy="VSS")])
+    assert main(["centroid", str(path), "--dummy", "VSS"]) == 0
+    assert main(["centroid", str(path)]) == 1
+    assert "has both heads on VSS, so it carries no current" in capsys.readouterr().out.splitlines()[-1]
+
+
+def test_cell_with_a_resistor_and_a_gate_fails(tmp_path, capsys):
+    path = layouts.res_and_mos(tmp_path / "both.gds", TECH)
+    result = centroid.check(path, TECH)
+    assert not result.passed
+    assert result.messages == ["the cell holds both MOS gates (poly over diff) and resistor bodies (poly_res over "
+                               "poly), so it is neither a MOS nor a resistor array"]
+    assert main(["centroid", str(path)]) == 1
+    assert capsys.readouterr().out.startswith("FAIL centroid")
+
+
+def test_cell_without_any_array_names_the_resistor_bodies(tmp_path):
+    result = centroid.check(layouts.no_units(tmp_path / "empty.gds", TECH), TECH)
+    assert not result.passed
+    assert result.messages[2] == "no resistor bodies, poly_res never overlaps poly"
+
+
+def test_cell_with_every_kind_fails(tmp_path):
+    result = centroid.check(layouts.every_kind(tmp_path / "all.gds", TECH), TECH)
+    assert not result.passed
+    assert result.messages == ["the cell holds pnp units (diff, psdm, nwell, pnp_marker), MOS gates (poly over diff) "
+                               "and resistor bodies (poly_res over poly), so it is not one kind of array"]
+
+
+def test_res_dummies_alone_fail(tmp_path):
+    result = res_check(tmp_path, rows=[layouts.res_row("DDD")])
+    assert not result.passed
+    assert result.messages == ["no resistors, no strips join a pair of ports NAME_A and NAME_B"]

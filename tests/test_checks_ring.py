@@ -135,3 +135,14 @@ def test_built_array_without_licons_on_one_side_fails(built, tmp_path):
     assert not result.passed
     assert len(result.messages) == 1
     assert result.messages[0].startswith("ring side left") and "no licon" in result.messages[0]
+
+
+def test_resistor_body_inside_a_ring_passes(tmp_path):
+    result = ring.check(layouts.resistor_ring(tmp_path / "res.gds", TECH), TECH)
+    assert result.passed, result.messages
+
+
+def test_resistor_body_outside_every_ring_fails(tmp_path):
+    result = ring.check(layouts.resistor_ring(tmp_path / "res.gds", TECH, inside=False), TECH)
+    assert not result.passed
+    assert any("no closed tap ring encloses it" in message for message in result.messages)

@@ -108,7 +108,7 @@ def cells():
 def test_block_cells_are_named_as_the_block_netlist_names_them(cells):
     assert set(cells) == {"bor33_pg_mirror", "bor33_nb_mirror", "bor33_comparator_load", "bor33_a1_load",
                           "bor33_pg_cap", "bor33_o1_cap", "bor33_release_cap", "bor33_trigger_cap", "bor33_startup_pullup",
-                          "bor33_a1_pair", "bor33_comparator_pair"}
+                          "bor33_a1_pair", "bor33_comparator_pair", "bor33_core_resistors", "bor33_divider"}
     for name, (_, text) in cells.items():
         assert f".subckt {name} " in text
 

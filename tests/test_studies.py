@@ -258,3 +258,366 @@ def test_mirror_mutant_deck_replaces_the_cells(tmp_path):
     assert ".include cells.spice" not in lines and "* bench title" not in lines
     assert lines[0] == "* run at tt, 3.3 V, 27 C"
     assert lines[lines.index(f".include {(tmp_path / 'mutant.spice').resolve()}") + 1].startswith("xdut ")
+
+
+PAIR_DECK = """* run at tt, 3.3 V, 27 C
+.param MC_MM_SWITCH={switch}
+.param mismatch_factor=1
+.option seed={seed}
+.include cells.spice
+.param MC_MM_SWITCH={switch}
+.end
+"""
+
+
+def offset_set(out, seeds, offsets, switch=1):
+    for seed, value in zip(seeds, offsets):
+        run = out / "spec" / "pair_a1_offset" / f"tt_temp_27.0_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(PAIR_DECK.format(seed=seed, switch=switch))
+        (run / "run.log").write_text(f"vos                 =  {value * 1e-3:e}\noffset_mv = {value}\n")
+
+
+def test_pair_offset_sigma_and_interval_of_known_offsets(tmp_path):
+    from studies import pair_offset
+    from mound.blocks.mismatch import spread
+    offset_set(tmp_path, [10001, 10002, 10003, 10004], [-1.0, 0.0, 1.0, 2.0])
+    values = pair_offset.read_set(tmp_path, 1, 4)
+    assert values == {10001: -1.0, 10002: 0.0, 10003: 1.0, 10004: 2.0}
+    found = spread(list(values.values()))
+    # squares about the mean of 0.5 add to 5, over chi-square quantiles of 3 degrees of freedom
+    assert found.sigma == pytest.approx(math.sqrt(5 / 3))
+    assert found.low == pytest.approx(math.sqrt(5 / 9.348404), rel=1e-5)
+    assert found.high == pytest.approx(math.sqrt(5 / 0.2157953), rel=1e-5)
+
+
+@pytest.mark.parametrize("log", ["", "offset_mv = 0.1o3\n", "offset_mv = nan\n", "offset_mv =\n",
+                                 "offset_mv = 0.12\noffset_mv = 0.13\n", "meas dc vos when unbalance=0 failed!\n"])
+def test_pair_offset_missing_twice_or_garbled_fails(log):
+    from studies import pair_offset
+    with pytest.raises(signoff_run.StudyError):
+        pair_offset.offset(log, "run")
+
+
+def test_pair_offset_reads_a_printed_offset():
+    from studies import pair_offset
+    assert pair_offset.offset("vos = 3.6e-05\noffset_mv = 0.0362453\n", "run") == pytest.approx(0.0362453)
+    assert pair_offset.offset("offset_mv = -1.47455\n", "run") == pytest.approx(-1.47455)
+
+
+def test_pair_offset_set_with_mismatch_off_a_wrong_seed_or_a_missing_sample_fails(tmp_path):
+    from studies import pair_offset
+    offset_set(tmp_path / "off", [1, 2], [0.1, 0.2], switch=0)
+    with pytest.raises(signoff_run.StudyError, match="mismatch off"):
+        pair_offset.read_set(tmp_path / "off", 0, 2)
+    offset_set(tmp_path / "short", [1], [0.1])
+    with pytest.raises(signoff_run.StudyError, match="0 runs of sample 2"):
+        pair_offset.read_set(tmp_path / "short", 0, 2)
+    offset_set(tmp_path / "seed", [1, 2], [0.1, 0.2])
+    run = tmp_path / "seed" / "spec" / "pair_a1_offset" / "tt_temp_27.0_sample_2"
+    (run / "run.sp").write_text(PAIR_DECK.format(seed=3, switch=1))
+    with pytest.raises(signoff_run.StudyError, match="not the run of seed 2"):
+        pair_offset.read_set(tmp_path / "seed", 0, 2)
+
+
+def test_pair_offset_deck_parameter_set_twice_to_two_values_fails():
+    from studies import pair_offset
+    deck = PAIR_DECK.format(seed=1, switch=1)
+    assert pair_offset.mismatch_factor(deck) == 1
+    with pytest.raises(signoff_run.StudyError):
+        pair_offset.mismatch_factor(deck.replace(".param MC_MM_SWITCH=1\n.end", ".param MC_MM_SWITCH=0\n.end"))
+    with pytest.raises(signoff_run.StudyError):
+        pair_offset.mismatch_factor(deck.replace(".param mismatch_factor=1\n", ""))
+
+
+GLOBAL_MODELS = """.param
++ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03 ;  5V Nmos VT
++ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.200e-02 ;  5V Pmos VT
+"""
+FET_MODELS = """.subckt  sky130_fd_pr__pfet_g5v0d10v5  d g s b  mult=1
+Msky130_fd_pr__pfet_g5v0d10v5  d g s b phv_model l = {l} w = {w}
+* + deltox = sw_mm_tox_hv * mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)
++ delvto = {sw_vth0+sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+.ends sky130_fd_pr__pfet_g5v0d10v5
+"""
+
+
+def test_pair_offset_coefficient_of_the_kit_model():
+    from studies import pair_offset
+    assert pair_offset.threshold_coefficient(GLOBAL_MODELS, FET_MODELS) == pytest.approx(0.012)
+
+
+@pytest.mark.parametrize("global_text, fet_text", [
+    (GLOBAL_MODELS.replace("+ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.200e-02 ;  5V Pmos VT\n", ""), FET_MODELS),
+    (GLOBAL_MODELS + "+ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.300e-02\n", FET_MODELS),
+    (GLOBAL_MODELS.replace("1.200e-02", "1.2e-O2"), FET_MODELS),
+    (GLOBAL_MODELS, FET_MODELS.replace("* + deltox", "+ deltox")),
+    (GLOBAL_MODELS, FET_MODELS.replace("/sqrt(l*w*mult)}", "/sqrt(w*mult)}")),
+    (GLOBAL_MODELS, FET_MODELS.replace("pfet_g5v0d10v5  d g s b", "pfet_g5v0d16v0  d g s b")),
+])
+def test_pair_offset_coefficient_missing_twice_or_with_another_term_fails(global_text, fet_text):
+    from studies import pair_offset
+    with pytest.raises(signoff_run.StudyError):
+        pair_offset.threshold_coefficient(global_text, fet_text)
+
+
+def test_pair_offset_units_of_the_drawn_pair_and_its_hand_value():
+    from studies import pair_offset
+    from studies.mirror_mutant import ROOT
+    text = (ROOT / "views" / "sky130" / "bor33_a1_pair.spice").read_text()
+    assert pair_offset.pair_units(text) == (14, 10.0, 10.0)
+    assert pair_offset.pair_units(text.lower()) == (14, 10.0, 10.0)
+    assert pair_offset.hand_sigma(12e-3, 10, 10, 14) == pytest.approx(0.45356e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("kind", ["one_fewer", "unit_swapped", "size", "across", "device"])
+def test_pair_offset_units_of_an_unequal_pair_fail(kind):
+    from studies import pair_offset
+    from studies.mirror_mutant import ROOT
+    if kind in ("one_fewer", "unit_swapped"):
+        text = (ROOT / "tests" / "cases" / "mutants" / f"bor33_a1_pair_{kind}.spice").read_text()
+    else:
+        text = (ROOT / "views" / "sky130" / "bor33_a1_pair.spice").read_text()
+        line = "xM2 DA GA S B sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10"
+        text = text.replace(line, {"size": line.replace("l=10", "l=9"), "across": line.replace("GA", "GB"),
+                                   "device": line.replace("pfet_g5v0d10v5", "pfet_g5v0d16v0")}[kind])
+    with pytest.raises(signoff_run.StudyError):
+        pair_offset.pair_units(text)
+
+
+def test_pair_offset_agreement_edges():
+    from studies import pair_offset
+    assert pair_offset.agrees(0.7, 1.0) and pair_offset.agrees(1.3, 1.0)
+    assert not pair_offset.agrees(0.6999, 1.0) and not pair_offset.agrees(1.3001, 1.0)
+    assert pair_offset.agrees(0.4865, 0.4536) and not pair_offset.agrees(0.4536, 0.4865 * 2)
+
+
+def test_pair_offset_document_names_its_generator_date_and_verdict():
+    from studies import pair_offset
+    sets = {0: {1: -0.5, 2: 0.5}, 1: {10001: -0.4, 10002: 0.6}}
+    whole = {**sets[0], **sets[1]}
+    files = ["libs.tech/combined/continuous/models_global.spice", "libs.tech/combined/continuous/models_fet.spice"]
+    # the four offsets have a sigma of 0.5802 mV
+    text = pair_offset.document(sets, whole, 0.4536, 0.012, (14, 10.0, 10.0), files, "2026-12-26")
+    assert text.startswith(".. generated by python -m studies.pair_offset on 2026-12-26")
+    assert "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 12 mV·µm (libs.tech/combined/continuous/models_global.spice)" in text
+    assert "1 to 2, 10001 to 10002" in text and "= 0.454 mV" in text
+    assert "1.279 times the hand value, within the 30 %" in text
+    text = pair_offset.document(sets, whole, 0.4, 0.012, (14, 10.0, 10.0), files, "2026-12-26")
+    assert "1.451 times the hand value, outside the 30 %" in text
+
+
+def test_pair_mutants_hold_the_units_that_they_claim():
+    from studies import pair_mutant
+    expected = {("bor33_a1_pair", "one_fewer"): (13, 14), ("bor33_a1_pair", "unit_swapped"): (13, 15),
+                ("bor33_comparator_pair", "one_fewer"): (1, 2), ("bor33_comparator_pair", "unit_swapped"): (1, 3)}
+    for (cell, kind), units in expected.items():
+        text = pair_mutant.mutant_path(cell, kind).read_text()
+        assert text.startswith("* deliberate mutant of ")
+        assert pair_mutant.sides(text, cell) == units
+    assert pair_mutant.expected(pair_mutant.mutant_path("bor33_a1_pair", "one_fewer").read_text(),
+                                "bor33_a1_pair") == pytest.approx(13 / 14)
+
+
+def test_pair_mutant_missing_file_or_a_device_across_the_sides_fails():
+    from studies import pair_mutant
+    with pytest.raises(signoff_run.StudyError):
+        pair_mutant.mutant_path("bor33_a1_pair", "two_fewer")
+    text = ".subckt bor33_comparator_pair DA DB GA GB S B\nxM2 DA GB S B nfet w=10 l=4\n.ends bor33_comparator_pair\n"
+    with pytest.raises(signoff_run.StudyError):
+        pair_mutant.sides(text, "bor33_comparator_pair")
+    with pytest.raises(signoff_run.StudyError):
+        pair_mutant.expected(text.replace("xM2 DA GB S B", "xM2 DA GA S B"), "bor33_comparator_pair")
+
+
+def test_pair_mutant_windows_and_verdict():
+    from studies import mirror_mutant, pair_mutant
+    limits = {bench: mirror_mutant.window(row=pair["row"]) for bench, pair in pair_mutant.PAIRS.items()}
+    assert set(limits.values()) == {(0.99, 1.01)}
+    good = {"pair_a1": {"drawn": 1.0, "one_fewer": 0.92857, "unit_swapped": 0.86667},
+            "pair_comparator": {"drawn": 1.0, "one_fewer": 0.5, "unit_swapped": 0.33333}}
+    assert pair_mutant.verdict(good, limits) == 0
+    for bench, kind, value in [("pair_a1", "drawn", 0.9899), ("pair_comparator", "drawn", 1.0101),
+                               ("pair_a1", "one_fewer", 0.99), ("pair_comparator", "unit_swapped", 1.01)]:
+        changed = {name: dict(rows) for name, rows in good.items()}
+        changed[bench][kind] = value
+        assert pair_mutant.verdict(changed, limits) == 1
+
+
+def resistor_set(out, bench, figure, seeds, values, switch=1):
+    for seed, number in zip(seeds, values):
+        run = out / "spec" / bench / f"tt_temp_27.0_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(PAIR_DECK.format(seed=seed, switch=switch))
+        (run / "run.log").write_text(f"rtop_kohm = 4626.69\n{figure} = {number}\nrise_ratio = 1.00043\n")
+
+
+def test_res_mismatch_reads_each_sample_and_its_sigma_in_percent(tmp_path):
+    from studies import res_mismatch
+    resistor_set(tmp_path, "res_divider", "fall_ratio", [20001, 20002, 20003, 20004], [0.999, 1.0, 1.001, 1.002])
+    values = res_mismatch.read_set(tmp_path, res_mismatch.DIVIDER, 2, 4)
+    assert values == {20001: 0.999, 20002: 1.0, 20003: 1.001, 20004: 1.002}
+    found = res_mismatch.percent(values)
+    assert found.samples == 4
+    assert found.sigma == pytest.approx(0.1 * math.sqrt(5 / 3))
+    assert found.high == pytest.approx(0.1 * math.sqrt(5 / 0.2157953), rel=1e-5)
+
+
+def test_res_mismatch_set_with_mismatch_off_a_wrong_seed_or_a_missing_sample_fails(tmp_path):
+    from studies import res_mismatch
+    resistor_set(tmp_path / "off", "res_core", "r2_match", [1, 2], [1.001, 0.999], switch=0)
+    with pytest.raises(signoff_run.StudyError, match="mismatch off"):
+        res_mismatch.read_set(tmp_path / "off", res_mismatch.R2_PAIR, 0, 2)
+    resistor_set(tmp_path / "short", "res_core", "r2_match", [1], [1.001])
+    with pytest.raises(signoff_run.StudyError, match="0 runs of sample 2"):
+        res_mismatch.read_set(tmp_path / "short", res_mismatch.R2_PAIR, 0, 2)
+    resistor_set(tmp_path / "seed", "res_core", "r2_match", [1, 2], [1.001, 0.999])
+    run = tmp_path / "seed" / "spec" / "res_core" / "tt_temp_27.0_sample_2"
+    (run / "run.sp").write_text(PAIR_DECK.format(seed=3, switch=1))
+    with pytest.raises(signoff_run.StudyError, match="not the run of seed 2"):
+        res_mismatch.read_set(tmp_path / "seed", res_mismatch.R2_PAIR, 0, 2)
+    resistor_set(tmp_path / "bench", "res_divider", "r2_match", [1, 2], [1.001, 0.999])
+    with pytest.raises(signoff_run.StudyError, match="0 runs of sample 1"):
+        res_mismatch.read_set(tmp_path / "bench", res_mismatch.R2_PAIR, 0, 2)
+
+
+@pytest.mark.parametrize("log", ["", "r2_match = 1.0o1\n", "r2_match = nan\n", "r2_match =\n",
+                                 "r2_match = 1.001\nr2_match = 0.999\n", "r2_match = 0.8999\n", "r2_match = 1.1001\n",
+                                 "r2_match = -1\n"])
+def test_res_mismatch_missing_twice_garbled_or_implausible_figure_fails(log):
+    from studies import res_mismatch
+    with pytest.raises(signoff_run.StudyError):
+        res_mismatch.printed(log, "r2_match", "run")
+
+
+def test_res_mismatch_reads_a_figure_at_the_edges_of_the_band():
+    from studies import res_mismatch
+    log = "r2x_kohm = 1936.36\nr2_match = 0.9\nr2_r1 = 0.999973\n"
+    assert res_mismatch.printed(log, "r2_match", "run") == pytest.approx(0.9)
+    assert res_mismatch.printed("  r2_match =  1.1\n", "r2_match", "run") == pytest.approx(1.1)
+    assert res_mismatch.printed("r2_match = 1.00041e+00\n", "r2_match", "run") == pytest.approx(1.00041)
+
+
+RESISTOR_MODELS = """.subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1
++ w=1 l=1
++ rhead = {rhead0*sw_poly_head_res*(1+sw_mm_sky130_fd_pr__res_generic_po_head*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*mult))}
++ rbody = {rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult))}
+rend1 r0 t1 reshead r = {rhead}
+.ends sky130_fd_pr__res_xhigh_po
+"""
+RESISTOR_GLOBALS = """.param
++ sw_mm_sky130_fd_pr__res_xhigh_po = 4.640e-02 ;  2K  Ohm-sq Poly resistor (based on data)
++ sw_mm_sky130_fd_pr__res_generic_po_head = 6.300e-02 ;  Poly resistor head
+"""
+
+
+def test_res_mismatch_coefficient_of_the_kit_model():
+    from studies import res_mismatch
+    assert res_mismatch.body_coefficient(RESISTOR_GLOBALS, RESISTOR_MODELS) == pytest.approx(0.0464)
+
+
+@pytest.mark.parametrize("global_text, resistor_text", [
+    (RESISTOR_GLOBALS.replace("+ sw_mm_sky130_fd_pr__res_xhigh_po = 4.640e-02", "+ sw_mm_other = 4.640e-02"),
+     RESISTOR_MODELS),
+    (RESISTOR_GLOBALS + "+ sw_mm_sky130_fd_pr__res_xhigh_po = 5.0e-02\n", RESISTOR_MODELS),
+    (RESISTOR_GLOBALS.replace("4.640e-02", "4.64O-02"), RESISTOR_MODELS),
+    (RESISTOR_GLOBALS, RESISTOR_MODELS.replace("/sqrt(w*l*mult))}", "/sqrt(w*mult))}")),
+    (RESISTOR_GLOBALS, RESISTOR_MODELS.replace("rend1", "+ tc = {MC_MM_SWITCH*AGAUSS(0,1.0,1)}\nrend1")),
+    (RESISTOR_GLOBALS, RESISTOR_MODELS.replace("res_xhigh_po r0 r1", "res_high_po r0 r1")),
+])
+def test_res_mismatch_coefficient_missing_twice_or_with_another_term_fails(global_text, resistor_text):
+    from studies import res_mismatch
+    with pytest.raises(signoff_run.StudyError):
+        res_mismatch.body_coefficient(global_text, resistor_text)
+
+
+def test_res_mismatch_strings_of_the_drawn_arrays_and_their_hand_values():
+    from studies import res_mismatch
+    from studies.mirror_mutant import ROOT
+    views = ROOT / "views" / "sky130"
+    core = res_mismatch.resistors((views / "bor33_core_resistors.spice").read_text(), "bor33_core_resistors")
+    divider = res_mismatch.resistors((views / "bor33_divider.spice").read_text(), "bor33_divider")
+    assert core["R2X"] == core["R2Y"] == [(0.69, 614.037)] and len(core["R1"]) == 4
+    assert divider == {"RTOP": [(0.69, 1467.79)], "RHYS": [(0.69, 53.3741)], "RBOT": [(0.69, 1094.17)]}
+    hand = res_mismatch.hand_values(0.0464, core, divider)
+    # 4.64 %/sqrt(0.69 x 614.04) a string; the tap ratio takes 55/98 of the top's and the lower 43 units' draws
+    assert hand[res_mismatch.R2_PAIR] == pytest.approx(0.31879, rel=1e-4)
+    assert hand[res_mismatch.DIVIDER] == pytest.approx(0.12353, rel=1e-4)
+    assert res_mismatch.top_share(divider) == pytest.approx(55 / 98, rel=1e-4)
+    with pytest.raises(signoff_run.StudyError):
+        res_mismatch.one_string(core, "R1")
+    with pytest.raises(signoff_run.StudyError):
+        res_mismatch.one_string(core, "R3")
+
+
+def test_res_mismatch_hand_values_of_unequal_strings_in_both_orders():
+    from studies import res_mismatch
+    assert res_mismatch.pair_hand(0.0464, (0.69, 614.037), (0.69, 307.0185)) == pytest.approx(
+        res_mismatch.pair_hand(0.0464, (0.69, 307.0185), (0.69, 614.037)))
+    assert res_mismatch.pair_hand(0.0464, (0.69, 614.037), (0.69, 307.0185)) == pytest.approx(
+        100 * 0.0464 * math.sqrt(3 / (0.69 * 614.037)))
+    low = res_mismatch.tap_hand(0.0464, (0.69, 1467.79), [(0.69, 53.3741), (0.69, 1094.17)])
+    high = res_mismatch.tap_hand(0.0464, (0.69, 1094.17), [(0.69, 53.3741), (0.69, 1467.79)])
+    assert low == pytest.approx(100 * 0.0464 * (1467.79 / 2615.3341) * math.sqrt(1 / (0.69 * 1467.79) + 1 / (0.69 * 1147.5441)))
+    assert high == pytest.approx(100 * 0.0464 * (1094.17 / 2615.3341) * math.sqrt(1 / (0.69 * 1094.17) + 1 / (0.69 * 1521.1641)))
+    with pytest.raises(signoff_run.StudyError):
+        res_mismatch.tap_hand(0.0464, (0.69, 1467.79), [(0.35, 53.3741), (0.69, 1094.17)])
+
+
+@pytest.mark.parametrize("line, message", [
+    ("xR3 R2X_A R2Y_B BODY sky130_fd_pr__res_xhigh_po w=0.69 l=614.037", "across two"),
+    ("xR3 R2X_A R2X_B BODY sky130_fd_pr__res_high_po w=0.69 l=614.037", "other than"),
+    ("xR3 R2X_A R2X_B BODY sky130_fd_pr__res_xhigh_po w=0.69", "without a plain"),
+    ("xR3 R2X_A R2X_B BODY sky130_fd_pr__res_xhigh_po w=0.69 l=6l4", "without a plain"),
+])
+def test_res_mismatch_garbled_array_fails(line, message):
+    from studies import res_mismatch
+    from studies.mirror_mutant import ROOT
+    text = (ROOT / "views" / "sky130" / "bor33_core_resistors.spice").read_text()
+    text = text.replace("xR3 R2X_A R2X_B BODY sky130_fd_pr__res_xhigh_po w=0.69 l=614.037", line)
+    with pytest.raises(signoff_run.StudyError, match=message):
+        res_mismatch.resistors(text, "bor33_core_resistors")
+    with pytest.raises(signoff_run.StudyError, match="no subcircuit"):
+        res_mismatch.resistors(text, "bor33_divider")
+
+
+def test_res_mismatch_budget_lines():
+    from studies import res_mismatch
+    limits = res_mismatch.lines(55 / 98)
+    assert limits[res_mismatch.R2_PAIR] == pytest.approx(0.3)
+    assert limits[res_mismatch.DIVIDER] == pytest.approx(0.1 * 55 / 98)
+    for share in (0, 1, -0.5, math.nan):
+        with pytest.raises(signoff_run.StudyError):
+            res_mismatch.lines(share)
+
+
+def test_res_mismatch_verdict_edges():
+    from studies import res_mismatch
+    from mound.blocks.mismatch import Spread
+    assert res_mismatch.verdict(Spread(0.28, 0.25, 0.3, 200), 0.3) == "within"
+    assert res_mismatch.verdict(Spread(0.28, 0.25, 0.3001, 200), 0.3) == "not decided"
+    assert res_mismatch.verdict(Spread(0.33, 0.3, 0.36, 200), 0.3) == "not decided"
+    assert res_mismatch.verdict(Spread(0.33, 0.3001, 0.36, 200), 0.3) == "above"
+
+
+def test_res_mismatch_document_names_its_generator_date_and_verdicts():
+    from studies import res_mismatch
+    quantities = res_mismatch.QUANTITIES
+    sets = {0: {quantities[0]: {1: 0.997, 2: 1.003}, quantities[1]: {1: 0.9995, 2: 1.0005}},
+            1: {quantities[0]: {10001: 0.998, 10002: 1.002}, quantities[1]: {10001: 0.9999, 10002: 1.0001}}}
+    whole = {quantity: {**sets[0][quantity], **sets[1][quantity]} for quantity in quantities}
+    hand = {quantities[0]: 0.3188, quantities[1]: 0.1233}
+    files = ["libs.tech/combined/continuous/models_global.spice",
+             "libs.tech/combined/continuous/models_resistors.spice"]
+    text = res_mismatch.document(sets, whole, hand, 0.0464, 55 / 98, files, "2026-12-26")
+    assert text.startswith(".. generated by python -m studies.res_mismatch on 2026-12-26; do not edit")
+    assert "run on the schematics" in text and "1 to 2, 10001 to 10002" in text
+    assert "sw_mm_sky130_fd_pr__res_xhigh_po = 4.64 %·µm (libs.tech/combined/continuous/models_global.spice)" in text
+    assert "so its line is 0.0561 %" in text
+    # squares of 0.26 and 0.0052 %² over 3 degrees of freedom, whose 95 % intervals reach 1.098 % and 0.155 %
+    rows = [line for line in text.splitlines() if line.startswith(("R2X/R2Y  ", "Tap ratio at the falling trip  "))]
+    assert len(rows) == 2 and rows[0].split()[2:6] == ["0.2944", "0.1668", "to", "1.0977"]
+    assert rows[1].split()[7:11] == ["0.0416", "0.0236", "to", "0.1552"]
+    assert rows[0].endswith("not decided") and rows[1].endswith("not decided")
+    assert "run on the extracted netlists" in res_mismatch.document(sets, whole, hand, 0.0464, 55 / 98, files,
+                                                                     "2026-12-26", layout=True)

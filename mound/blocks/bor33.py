@@ -143,7 +143,8 @@ def describe(kit, data=None):
         # divider and hysteresis switch with a half-size dummy on each side
         Instance("divider", "resistor_array",
                  {"width": divider["width"], "length": divider["length"],
-                  "resistors": [("RTOP", counts["top"], 1), ("RHYS", counts["hys"], 1), ("RBOT", counts["bottom"], 1)]},
+                  "resistors": [("RTOP", counts["top"], 1), ("RHYS", counts["hys"], 1), ("RBOT", counts["bottom"], 1)],
+                  "centre": ["RHYS"]},
                  {"RTOP_A": "VDD", "RTOP_B": "TAP", "RHYS_A": "TAP", "RHYS_B": "H", "RBOT_A": "H", "RBOT_B": "VSS",
                   "BODY": "VSS"}),
         mos("switch", "nmos", "TAP", "BAD", "H", "VSS", size["switch"]),

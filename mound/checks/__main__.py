@@ -13,7 +13,7 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--dummy", metavar="NET", help="net of the centroid check's dummy units "
-                        "(default B in a pnp array, S in a MOS array)")
+                        "(default B in a pnp array, S in a MOS array, BODY in a resistor array)")
     parser.add_argument("--source", metavar="NET", help="net of the matched units' sources in a MOS array "
                         "(default the dummy net)")
     args = parser.parse_args(argv)

@@ -21,10 +21,11 @@ class Unit:
 
 
 def check(path, tech, groups=("E1", "E2"), dummy=None, source=None):
-    """Centroids and end dummies of a pnp array or of a MOS array, whichever the cell holds.
+    """Centroids and end dummies of a pnp array, a MOS array or a resistor array, whichever the cell holds.
 
     groups names the emitter nets of a pnp array. The groups of a MOS array are the labelled nets its units
-    drain into from `source`. dummy defaults to B for a pnp array and S for a MOS array, and source to dummy."""
+    drain into from `source`, and those of a resistor array are named by their ports NAME_A and NAME_B. dummy
+    defaults to B for a pnp array, S for a MOS array and BODY for a resistor array, and source to dummy."""
     layout, top = load(path)
     result = Result("centroid", str(path), False, "worst centroid distance from the array centre", None, "nm")
     layers = tech.device("pnp_05v5").params["emitter_layers"]
@@ -34,17 +35,33 @@ def check(path, tech, groups=("E1", "E2"), dummy=None, source=None):
     emitters = emitters.merged()
     diffusion, poly = tech.role("nmos").recognition[:2]
     gates = (region(layout, top, tech, poly) & region(layout, top, tech, diffusion)).merged()
+    strip, marker = tech.role("resistor").recognition[:2]
+    bodies = (region(layout, top, tech, strip) & region(layout, top, tech, marker)).merged()
 
-    if emitters.is_empty() and gates.is_empty():
+    kinds = [(f"pnp units ({', '.join(layers)})", "pnp", emitters),
+             (f"MOS gates ({poly} over {diffusion})", "MOS", gates),
+             (f"resistor bodies ({marker} over {strip})", "resistor", bodies)]
+    found = [kind for kind in kinds if not kind[2].is_empty()]
+    if not found:
         result.messages.append(f"no pnp units, the layers {', '.join(layers)} never overlap")
         result.messages.append(f"no MOS gates, {poly} never crosses {diffusion}")
+        result.messages.append(f"no resistor bodies, {marker} never overlaps {strip}")
         return result
-    if not emitters.is_empty() and not gates.is_empty():
-        result.messages.append(f"the cell holds both pnp units ({', '.join(layers)}) and MOS gates ({poly} over "
-                               f"{diffusion}), so it is neither a pnp nor a MOS array")
+    if len(found) == 2:
+        (first, short, _), (second, other, _) = found
+        result.messages.append(f"the cell holds both {first} and {second}, so it is neither a {short} nor a "
+                               f"{other} array")
         return result
-    if gates.is_empty():
+    if len(found) == 3:
+        result.messages.append(f"the cell holds {kinds[0][0]}, {kinds[1][0]} and {kinds[2][0]}, so it is not one "
+                               "kind of array")
+        return result
+
+    kind = found[0][1]
+    if kind == "pnp":
         return _pnp(layout, top, tech, emitters, groups, "B" if dummy is None else dummy, result)
+    if kind == "resistor":
+        return _resistor(layout, top, tech, bodies, "BODY" if dummy is None else dummy, result)
     dummy = "S" if dummy is None else dummy
     return _mos(layout, top, tech, gates, dummy, dummy if source is None else source, result)
 
@@ -78,15 +95,28 @@ def _mos(layout, top, tech, gates, dummy, source, result):
         result.messages.append(f"no matched units, no unit has one terminal on {source} and the other on a labelled net")
     _centroids(layout, tech, units, groups, gates.bbox(), result)
 
-    # dummies at both ends of every row
+    _row_ends(layout, units, dummy, result.messages)
+    result.passed = not result.messages
+    return result
+
+
+def _resistor(layout, top, tech, bodies, dummy, result):
+    units = _strips(layout, top, tech, bodies, dummy, result.messages)
+    groups = sorted({unit.net for unit in units} - {None, dummy})
+    if not groups:
+        result.messages.append("no resistors, no strips join a pair of ports NAME_A and NAME_B")
+    _centroids(layout, tech, units, groups, bodies.bbox(), result)
+    _row_ends(layout, units, dummy, result.messages)
+    result.passed = not result.messages
+    return result
+
+
+def _row_ends(layout, units, dummy, messages):
     for members in _lines(units, lambda u: u.box.bottom, lambda u: u.box.top, lambda u: u.x2):
         for end, unit in (("left", members[0]), ("right", members[-1])):
             if unit.net != dummy:
-                result.messages.append(f"no dummy at the {end} end of a row, the unit at {_at(layout, unit.box)} um "
-                                       f"is {'on ' + unit.net if unit.net else 'in no group'}")
-
-    result.passed = not result.messages
-    return result
+                messages.append(f"no dummy at the {end} end of a row, the unit at {_at(layout, unit.box)} um "
+                                f"is {'on ' + unit.net if unit.net else 'in no group'}")
 
 
 def _centroids(layout, tech, units, groups, array, result):
@@ -246,8 +276,146 @@ def _labels(layout, top, tech, diffusion, poly, contacted, gates):
     return labels
 
 
+def _strips(layout, top, tech, bodies, dummy, messages):
+    """Each resistor strip with the name of its resistor, the dummy net, or None where it is neither (and then
+    reported).
+
+    Strips whose heads share nets form a graph, and every connected part of it not on the dummy net is one
+    resistor, named by its two port labels. Strips in parallel or in series thus count as one resistor."""
+    strip, marker = tech.role("resistor").recognition[:2]
+    top.flatten(True)
+    heads = (region(layout, top, tech, strip) - region(layout, top, tech, marker)).merged()
+    owner, labels = _head_nets(layout, top, tech, heads)
+
+    # classify every strip by the nets of its two heads
+    boxes, roles, edges = [], [], {}
+    for polygon in sorted(bodies.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+        box = polygon.bbox()
+        at = f"the strip at {_at(layout, box)} um"
+        boxes.append(box)
+        roles.append(None)
+        ends = []
+        for head in heads.interacting(db.Region(polygon)).each():
+            if head not in owner:
+                raise CheckError(f"the extraction put the contact head of {at} on no net")
+            ends.append(owner[head])
+        if len(ends) != 2:
+            messages.append(f"{at} has {len(ends)} contact head{'' if len(ends) == 1 else 's'} where it needs two")
+            continue
+        first, second = ends
+        tied = [dummy in labels[net] for net in ends]
+        if all(tied):
+            roles[-1] = dummy
+        elif any(tied):
+            on, other = (first, second) if tied[0] else (second, first)
+            messages.append(f"{at} has one head on {_name(labels[on])} and the other on {_name(labels[other])}, so it "
+                            f"is neither in a resistor nor a dummy tied to {dummy}")
+        elif first == second:
+            messages.append(f"{at} has both heads on {_name(labels[first])}, so it carries no current")
+        else:
+            edges[len(boxes) - 1] = (first, second)
+
+    # connected parts of the strips' graph
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for first, second in edges.values():
+        parent[root(first)] = root(second)
+    parts = {}
+    for number, (first, _) in edges.items():
+        parts.setdefault(root(first), []).append(number)
+
+    named = {}
+    for members in parts.values():
+        at = _at(layout, boxes[members[0]])
+        ends = [net for number in members for net in edges[number]]
+        ports = sorted({net for net in ends if labels[net]}, key=lambda net: sorted(labels[net]))
+        name = _port_name([labels[net] for net in ports])
+        if name is None:
+            texts = sorted(label for net in ports for label in labels[net])
+            found = "the labels " + _series(texts) if texts else "no labels"
+            messages.append(f"the group of {_count(len(members), 'strip')} that includes the one at {at} um carries "
+                            f"{found}, where a resistor needs exactly two ports NAME_A and NAME_B")
+        else:
+            named.setdefault(name, []).append(at)
+        for number in members:
+            if any(not labels[net] and ends.count(net) < 2 for net in edges[number]):
+                messages.append(f"the strip at {_at(layout, boxes[number])} um ends on a net that no other strip "
+                                "or port reaches")
+            roles[number] = name
+    for name, places in named.items():
+        if len(places) > 1:
+            messages.append(f"{name} is drawn as {len(places)} separate groups of strips, with strips at "
+                            f"{_series(places)} um")
+
+    return [Unit(box, role) for box, role in zip(boxes, roles)]
+
+
+def _head_nets(layout, top, tech, heads):
+    """The net of every contact head, keyed by polygon, and the label texts on every net.
+
+    The poly outside the resistor marker conducts and is contacted through the same cut as the lowest
+    conductors of the technology's connectivity."""
+    strip, marker = tech.role("resistor").recognition[:2]
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for names in (*tech.connectivity, (strip, marker)):
+        for name in names:
+            if name not in layers:
+                layers[name] = l2n.make_layer(index(layout, tech, name), name)
+    head_layer = layers[strip] - layers[marker]
+    l2n.register(head_layer, "heads")
+    conductors = dict(layers, **{strip: head_layer})
+
+    uppers = {upper for _, _, upper in tech.connectivity}
+    joins = list(tech.connectivity)
+    joins += sorted({(strip, cut, upper) for lower, cut, upper in tech.connectivity if lower not in uppers})
+    for names in joins:
+        for name in names:
+            l2n.connect(conductors[name])
+        lower, cut, upper = names
+        l2n.connect(conductors[lower], conductors[cut])
+        l2n.connect(conductors[cut], conductors[upper])
+    for conductor, texts in tech.labels.items():
+        for name in texts:
+            l2n.connect(conductors[conductor], l2n.make_text_layer(index(layout, tech, name), name))
+    l2n.extract_netlist()
+
+    owner, labels = {}, {}
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    for net in circuit.each_net() if circuit else ():
+        labels[net.cluster_id] = frozenset(name for name in net.name.split(",") if name)
+        for polygon in heads.overlapping(l2n.shapes_of_net(net, head_layer, True)).each():
+            owner[polygon] = net.cluster_id
+    return owner, labels
+
+
+def _port_name(ports):
+    """NAME where the ports are exactly one net labelled NAME_A and one labelled NAME_B, else None."""
+    if len(ports) != 2 or any(len(label) != 1 for label in ports):
+        return None
+    first, second = sorted(next(iter(label)) for label in ports)
+    if first.endswith("_A") and second.endswith("_B") and first[:-2] == second[:-2] and first[:-2]:
+        return first[:-2]
+    return None
+
+
+def _series(items):
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def _count(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
+
+
 def _lines(units, low, high, along):
-    """Rows or columns: units whose emitters or gates overlap across the line, ordered along it.
+    """Rows or columns: units whose emitters, gates or bodies overlap across the line, ordered along it.
 
     Grouping by equal centres would put a unit moved by a grid step into a line of its own and blame a missing
     dummy, so units share a line when their boxes overlap."""

@@ -4,14 +4,18 @@ from mound.checks import Result, load, region, um, where
 
 
 def check(path, tech):
-    """Every device diffusion sits inside a closed, contacted tap ring, and every piece of tap is such a ring.
+    """Every device diffusion and resistor body sits inside a closed, contacted tap ring, and every piece of tap is
+    such a ring.
 
     Rings are found from the devices they enclose, so a ring broken into pieces of any shape leaves tap that
     encloses nothing, and that is reported as an open ring."""
     layout, top = load(path)
     result = Result("ring", str(path), False, "fewest contacts on a ring side", None, "cuts")
     tap = region(layout, top, tech, "tap").merged()
-    devices = region(layout, top, tech, "diff").merged()
+    devices = region(layout, top, tech, "diff")
+    if "poly_res" in tech.layers:
+        devices += region(layout, top, tech, "poly") & region(layout, top, tech, "poly_res")
+    devices = devices.merged()
     licon, mcon = region(layout, top, tech, "licon"), region(layout, top, tech, "mcon")
     li1, met1 = region(layout, top, tech, "li1").merged(), region(layout, top, tech, "met1").merged()
 

@@ -10,6 +10,7 @@ LAYERS = {
     "poly": (66, 20),
     "poly_res": (66, 13),
     "rpm": (86, 20),
+    "urpm": (79, 20),
     "npc": (95, 20),
     "licon": (66, 44),
     "li1": (67, 20),
@@ -90,12 +91,20 @@ RULES = {
     "met1_enclose_via_all": Rule(0.055, "via.4a"),
     "met2_enclose_via_all": Rule(0.055, "m2.4"),
     "latchup_tap_distance": Rule(15.0, "LU.2"),
+
+    # res_xhigh_po: a slot contact in each head, the body in urpm
+    "res_licon_width": Rule(0.19, "licon.1b"),
+    "res_licon_length": Rule(2.0, "licon.1c"),
+    "res_space": Rule(0.21, "poly.2"),
+    "res_space_difftap": Rule(0.48, "poly.9"),
+    "urpm_enclose_res": Rule(0.2, "rpm.3"),
+    "urpm_width": Rule(1.27, "urpm.1a"),
 }
 
 DEVICES = {
     "nfet_g5v0d10v5": Device("sky130_fd_pr__nfet_g5v0d10v5", ("diff", "poly", "nsdm", "hvi")),
     "pfet_g5v0d10v5": Device("sky130_fd_pr__pfet_g5v0d10v5", ("diff", "poly", "psdm", "nwell", "hvi")),
-    "res_xhigh_po": Device("sky130_fd_pr__res_xhigh_po", ("poly", "poly_res", "rpm", "psdm", "npc"),
+    "res_xhigh_po": Device("sky130_fd_pr__res_xhigh_po", ("poly", "poly_res", "urpm", "psdm", "npc"),
                            {"sheet_ohm": 2000.0}),
     "pnp_05v5": Device("sky130_fd_pr__pnp_05v5_W3p40L3p40", ("pnp_marker", "nwell", "diff", "psdm", "tap", "nsdm"),
                        {"emitter": 3.40, "pins": ("c", "b", "e"),

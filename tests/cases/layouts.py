@@ -296,3 +296,151 @@ def nested(source, path):
     outer.insert(db.CellInstArray(inner.cell_index(), db.Trans(db.Vector(1000, 2000))))
     layout.write(str(path))
     return path
+
+
+STRIP_WIDTH = 1000
+STRIP_PITCH = 1500
+STRIP_BODY = 6000
+STRIP_HEAD = 2080
+SLOT = 2000
+TRACK_PITCH = 600
+
+
+def series(name, count, swapped=False):
+    """One resistor as (bottom, top) nets of its strips in series from NAME_A to NAME_B, turning at alternate ends."""
+    nets = [f"{name}_A"] + [f"{name.lower()}.{number}" for number in range(1, count)] + [f"{name}_B"]
+    if swapped:
+        nets.reverse()
+    return [(nets[number], nets[number + 1]) if number % 2 == 0 else (nets[number + 1], nets[number])
+            for number in range(count)]
+
+
+def parallel(name, strings, count):
+    """Strings of `count` strips in series, all between the same NAME_A and NAME_B."""
+    strips = []
+    for string in range(strings):
+        for bottom, top in series(name, count):
+            strips.append(tuple(net if net.isupper() else f"{net}.{string}" for net in (bottom, top)))
+    return strips
+
+
+def res_row(order="DABBAABBAD", strings=None, dummy="BODY"):
+    """One row of strips from the left as (group, bottom net, top net).
+
+    strings maps a letter of order to a resistor's name and strips, by default R1 for A and R2 for B with four
+    strips each in series, and D is a dummy strip."""
+    strings = strings or {"A": ("R1", series("R1", 4)), "B": ("R2", series("R2", 4))}
+    left = {letter: iter(strips) for letter, (_, strips) in strings.items()}
+    return [(dummy, dummy, dummy) if letter == "D" else (strings[letter][0], *next(left[letter])) for letter in order]
+
+
+def res_array(path, tech, rows=None, moves=None):
+    """Rows of vertical res_xhigh_po strips from the bottom up, drawn as the strip generator draws one.
+
+    Heads on one net are joined by met1 risers to a met2 track beyond the row, and tracks of one net by a met3
+    column left of the array. A net with an upper-case letter in its name gets a met2 label of the name up to
+    any "#" (so two nets can carry one label), and a head on None is left out so that the poly ends at the body.
+    moves shifts in nm every strip of a group."""
+    rows = [res_row()] if rows is None else rows
+    moves = moves or {}
+    drawing = Drawing(tech)
+    heads = {}
+    count = len({net for row in rows for _, *nets in row for net in nets})
+    height = STRIP_BODY + 2 * STRIP_HEAD
+    row_pitch = height + 2 * (count + 2) * TRACK_PITCH
+    for number, row in enumerate(rows):
+        base = number * row_pitch
+        for column, (group, bottom, top) in enumerate(row):
+            dx, dy = moves.get(group, (0, 0))
+            x, y = column * STRIP_PITCH + dx, base + dy
+            low, high = y + STRIP_HEAD, y + STRIP_HEAD + STRIP_BODY
+            drawing.box("poly", x - STRIP_WIDTH // 2, y if bottom else low, x + STRIP_WIDTH // 2,
+                        y + height if top else high)
+            drawing.box("poly_res", x - STRIP_WIDTH // 2, low, x + STRIP_WIDTH // 2, high)
+            ends = ((bottom, low, y, -1, base), (top, high, y + height, 1, base + height))
+            for net, inner, outer, side, edge in ends:
+                if net is not None:
+                    _strip_head(drawing, x, inner, outer)
+                    heads.setdefault(net, []).append((number, side, x, outer, edge, (inner + outer) // 2))
+
+    # one met2 track for each net, row and side, and a met3 column for each net on more than one track
+    tracks = {}
+    for net, places in heads.items():
+        if len(places) > 1:
+            for place in places:
+                tracks.setdefault((net, *place[:2]), []).append(place)
+    depth, spans = {}, {}
+    for (net, number, side), places in tracks.items():
+        depth[number, side] = depth.get((number, side), 0) + 1
+        y = places[0][4] + side * depth[number, side] * TRACK_PITCH
+        for _, _, x, outer, _, _ in places:
+            drawing.box("met1", x - 150, min(outer, y), x + 150, max(outer, y))
+            drawing.square("via", x, y, 75)
+        spans.setdefault(net, []).append((y, min(place[2] for place in places), max(place[2] for place in places)))
+    for order, (net, lines) in enumerate(spans.items()):
+        column = -2000 - order * TRACK_PITCH
+        for y, x0, x1 in lines:
+            drawing.box("met2", x0 - 150 if len(lines) == 1 else column - 150, y - 150, x1 + 150, y + 150)
+            if len(lines) > 1:
+                drawing.square("via2", column, y, 75)
+        if len(lines) > 1:
+            drawing.box("met3", column - 150, min(line[0] for line in lines) - 150, column + 150,
+                        max(line[0] for line in lines) + 150)
+
+    # labels on a track, or on a pad over a head of its own
+    for net, places in heads.items():
+        label = net.split("#")[0]
+        if label == label.lower():
+            continue
+        if net in spans:
+            y, x, _ = spans[net][0]
+        else:
+            _, _, x, _, _, y = places[0]
+            drawing.square("via", x, y, 75)
+            drawing.square("met2", x, y, 160)
+        drawing.text("met2_label", label, x, y)
+    return drawing.write(path)
+
+
+def _strip_head(drawing, x, inner, outer):
+    """A contact head between the body's end at inner and the poly's end at outer: a slot licon, and li1 and met1
+    reaching 80 nm into the body as the strip generator draws them."""
+    step = 1 if outer > inner else -1
+    drawing.box("licon", x - 95, min(inner, inner + step * SLOT), x + 95, max(inner, inner + step * SLOT))
+    reach = inner - step * 80
+    for layer in ("li1", "met1"):
+        drawing.box(layer, x - STRIP_WIDTH // 2, min(reach, outer), x + STRIP_WIDTH // 2, max(reach, outer))
+    for number in range(3):
+        drawing.square("mcon", x, inner + step * (400 + number * 600), 85)
+
+
+def res_and_mos(path, tech):
+    """The resistor array with one MOS dummy beside it."""
+    res_array(path, tech)
+    drawing = Drawing(tech)
+    drawing.layout.read(str(path))
+    mos_island(drawing, 20 * STRIP_PITCH, 0, dummy())
+    return drawing.write(path)
+
+
+def every_kind(path, tech):
+    """The pnp array and its MOS dummy with one resistor body beside them."""
+    pnp_and_mos(path, tech)
+    drawing = Drawing(tech)
+    drawing.layout.read(str(path))
+    x = CENTRE - 4 * PITCH
+    drawing.box("poly", x - STRIP_WIDTH // 2, CENTRE, x + STRIP_WIDTH // 2, CENTRE + STRIP_BODY + 2 * STRIP_HEAD)
+    drawing.box("poly_res", x - STRIP_WIDTH // 2, CENTRE + STRIP_HEAD, x + STRIP_WIDTH // 2,
+                CENTRE + STRIP_HEAD + STRIP_BODY)
+    return drawing.write(path)
+
+
+def resistor_ring(path, tech, inside=True):
+    """A ring with no diffusion in it and a resistor body, poly under the 66/13 marker, inside or beside it."""
+    drawing = Drawing(tech)
+    ring(drawing, 2000, 2000, device=False)
+    x = 2000 + RING // 2 if inside else 2000 + RING + 3000
+    y = 2000 + RING // 2
+    drawing.box("poly", x - 345, y - 2000, x + 345, y + 2000)
+    drawing.box("poly_res", x - 345, y - 1000, x + 345, y + 1000)
+    return drawing.write(path)
