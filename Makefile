@@ -69,10 +69,13 @@ RESISTORS := bor33_core_resistors bor33_divider
 DRAWN := $(MATCHED) $(PAIRS) $(RESISTORS) guard_ring bor33_pg_cap bor33_o1_cap bor33_release_cap \
 	bor33_trigger_cap bor33_startup_pullup
 
-# a PNG picture of each cell that Primitives on SKY130 shows; the 16-tile array is left out for its file size
-PICTURES := $(filter-out bipolar_array_4x4,$(DRAWN))
+# a PNG picture of each cell that Primitives on SKY130 shows; the 16-tile array is left out for its file size,
+# and the tall core resistors are drawn narrower
+TALL := bor33_core_resistors
+PICTURES := $(filter-out bipolar_array_4x4 $(TALL),$(DRAWN))
 pictures: gds
 	$(PY) -m mound.pictures $(PICTURES:%=$(GDS)/%.gds) --out doc/pictures
+	$(PY) -m mound.pictures $(TALL:%=$(GDS)/%.gds) --width 300 --out doc/pictures
 
 layout-checks: gds
 	$(PY) -m mound.checks centroid $(MATCHED:%=$(GDS)/%.gds)

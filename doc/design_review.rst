@@ -52,7 +52,7 @@ S2     The release delay has no value, measurement or limit         moderate  sc
 3.3    The SG13G2 trip σ is above the design target                 serious   open, out of reach within the CI budget: 21.04 mV over the 200 samples (19.16 to 23.33 mV); over seeds 1 to 80 A1's offset 11.65 mV against 7.13 mV budgeted (its load) and the bipolar line 16.62 mV; every smaller A1 offset tried misses startup_settle or headroom (``studies.a1_resize``), and the 42 tiles needed with A1 as built would bring ``.ci/run`` to about 47 minutes; locked row 22.5 mV over seeds 1 to 40
 3.4    The CI budget was spent before any layout existed            serious   open: drift bench back in the SG13G2 configuration (five temperatures, fall 2.89 to 2.74 V, 171 CPU s); CPU ledger ``doc/cpu_ledger.rst`` from ``make ledger``, 4312 CPU s of ngspice in the ``.ci/run`` of 2026-12-26 08:11 (38 minutes on two cores), 3764 of them SG13G2; the extraction cost on SG13G2 waits for a layout
 3.5    The router's layers were the primitives' layers              serious   open: the SKY130 table names met2 as the primitives' top layer and ``tests/test_mos.py`` holds every MOS cell below it; the router is not built; ``mound:router``
-3.6    An ABBA pair σ row cannot fail                               serious   open, the ABBA pair layout is not drawn; ``mound:primitive:abba_pair``
+3.6    An ABBA pair σ row cannot fail                               serious   closed on SKY130: ratio rows of both pairs after extraction at every corner (1 within 1 %), four mutant netlists read 0.929, 0.867, 0.5 and 0.333; centroid fault ``abba_swap``; A1 offset 0.486 mV over 200 samples against 0.454 mV by Pelgrom
 =====  ===========================================================  ========  ======================================================
 
 Findings of the design review
@@ -601,6 +601,8 @@ ratio of its drain currents at equal gate and drain voltages and the block's
 bias, held to 1 within 1 %. The Pelgrom comparison over 200 samples becomes a
 study, and the arrangement is judged by the centroid check. Two planted cases
 on the pair must fail the ratio row, one with a unit fewer and one with a unit
-moved to the other side and a netlist to match, so that LVS passes. The ABBA
-pair layout is not drawn, and the finding is open under
-``mound:primitive:abba_pair``.
+moved to the other side and a netlist to match, so that LVS passes. On
+SKY130 both pairs are drawn and signed off with these rows, the four mutant
+netlists read 0.929, 0.867, 0.5 and 0.333, and the σ study is in Primitives
+on SKY130 (ABBA pairs). The finding is closed on SKY130 and waits for the
+SG13G2 adapter there.

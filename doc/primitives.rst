@@ -267,6 +267,56 @@ bor33_startup_pullup   PMOS 0.42/240         248.53 x 5.87    1459 µm²
 .. image:: pictures/bor33_trigger_cap.png
    :alt: bor33_trigger_cap
 
+Resistor arrays
+---------------
+
+A resistor unit is one strip of res_xhigh_po, drawn by
+``mound/devices/sky130_res.py``: poly of the block's width (0.69 µm) with the
+body marker (66/13) over the unit's length and a contact head at each end.
+Each head holds one slot contact of 0.19 by 2.0 µm (licon.1b and licon.1c)
+under li1, and mcons up to met1, so the poly runs 2.08 µm past the body at
+each end. URPM, NPC and PSDM cover all the strips of an array as one box,
+0.2 µm beyond the poly (rpm.3), because strips at the closest pitch of
+0.90 µm (poly.2) would leave their own covers too close. The body marker's
+length is the l that Magic extracts, and the sized length is drawn to the
+nearest grid step (76.755 µm for 76.7546 µm).
+
+``mound/primitives/resistor_array.py`` places the units of all the resistors
+of a cell in one row. Resistors with an even unit count take pairs of slots
+mirrored about the row's middle, dealt from the middle outwards so that each
+spreads along the row. A resistor with an odd count takes the middle slot.
+Where two resistors have odd counts, as RTOP (55) and RBOT (41) in the
+divider, a dummy strip takes the middle and the two take mirrored triples
+whose offsets from the middle sum to nought, so that every centroid still
+lands on the middle. Each resistor's units, read from the left, make its
+strings of ``series`` units, joined head to head alternately at the top and
+at the bottom. Every head reaches a met2 track above or below the row in
+met1, nets whose extents do not overlap share a track, and each port's pin
+sits on its track on the routing grid. Two dummy strips stand at each end of
+the row on BODY, which is also the p-tap ring around the array, at least
+0.58 µm from the poly (poly.9 asks 0.48 µm). The netlist still writes each
+string as one device of the string's length, and signoff merges the series
+units before it compares sizes.
+
+====================  ====================================================  =============  ========
+Cell                  Resistors (units 0.69 µm wide)                        Size (µm)      Area
+====================  ====================================================  =============  ========
+bor33_core_resistors  R2X 8, R2Y 8, R1 4 strings of 3, units 76.75 µm long  33.44 x 88.83  2970 µm²
+bor33_divider         RTOP 55, RHYS 2, RBOT 41, units 26.69 µm long         97.34 x 37.77  3677 µm²
+====================  ====================================================  =============  ========
+
+In the core the row reads, from the left, 1 Y X 1 Y X 1 1 Y X 1 Y X 1 1 X Y 1
+X Y 1 1 X Y 1 X Y 1 (X for R2X, Y for R2Y, 1 for R1). In the divider RHYS
+stands on both sides of the middle dummy. The planted fault ``r2x_one_side``
+moves every R2X unit to the left end of the row, and the centroid check then
+finds R2X 9.0 µm off the centre.
+
+.. image:: pictures/bor33_core_resistors.png
+   :alt: bor33_core_resistors
+
+.. image:: pictures/bor33_divider.png
+   :alt: bor33_divider
+
 Results of the MOS cells
 ------------------------
 

@@ -101,7 +101,7 @@ def body_coefficient(global_text, resistor_text, device=DEVICE):
              if "MC_MM_SWITCH" in line and not line.lstrip().startswith("*")]
     drawn = f"+rbody={{rbody0*(1+sw_mm_{device}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult))}}"
 
-    # the heads draw too, but each is under 0.01 % of a string, and a term on the body's width or length would not be
+    # the heads draw as well, but a head's draw is under 0.01 % of a string, so only the body term must be as drawn
     bodies = [term for term in terms if term.startswith("+rbody=")]
     heads = [term for term in terms if term.startswith("+rhead=")]
     if bodies != [drawn] or len(heads) + len(bodies) != len(terms):
