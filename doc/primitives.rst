@@ -317,6 +317,41 @@ finds R2X 9.0 µm off the centre.
 .. image:: pictures/bor33_divider.png
    :alt: bor33_divider
 
+Each array has rows of its ratios after extraction, at tt, ss_cold and ff_hot,
+each at -40, 27 and 125 °C, with the mismatch off and the biases of the block
+at tt and 27 °C. Each figure is the ratio over its unit-count value.
+
+==================  ========================================  ==================  ==============
+Row                 Ratio over its unit-count value           Extracted figures   Window
+==================  ========================================  ==================  ==============
+core_r2_match       R2X / R2Y over 1                          1.00000             0.998 to 1.002
+core_r2_r1          mean of R2X and R2Y / R1 over 8 / (3/4)   0.99983             0.995 to 1.005
+divider_fall_ratio  (RHYS + RBOT) / total over 43/98          1.00049             0.998 to 1.002
+divider_rise_ratio  RBOT / (RTOP + RBOT) over 41/96           1.00051             0.998 to 1.002
+==================  ========================================  ==================  ==============
+
+The figures do not move with corner or temperature, because the kit's
+res_xhigh_po body in ngspice leaves out its temperature coefficients and
+scales every strip alike at a corner. The divider reads 0.05 % high from the
+kit's voltage term: RTOP sits higher above the body than RBOT. At tt and 27 °C
+the schematic gives R2X = 1936.4 kΩ. A hand value from the sheet resistance of
+2000 Ω/sq and two head resistances per unit, at the drawn 76.75 by 0.69 µm,
+gives 1781.1 kΩ, 8.0 % low; with the model's effective sizes (the body 56 nm
+narrower and 59 nm shorter) it gives 1937.0 kΩ, within 0.05 %
+(``parameters_res_nom.spice`` and ``models_resistors.spice`` of the kit,
+worked in ``benches/res_core.sp``).
+
+Over 200 samples at tt and 27 °C in five seed sets of 40 (seeds 1 to 40,
+10001 to 10040, 20001 to 20040, 30001 to 30040 and 40001 to 40040),
+``python -m studies.res_mismatch`` gives σ of R2X/R2Y of 0.285 % (95 %
+interval 0.259 to 0.316 %) against the budget line of 0.3 % and the hand value
+of 0.319 %, which leaves the line undecided, and σ of the falling-trip tap
+ratio of 0.122 % (0.111 to 0.135 %) against its line of 0.056 % (the budget's
+0.1 % of RTOP/(RHYS + RBOT), referred to the tap), which is above it. The hand
+value of the tap ratio, 0.124 %, shows that the divider's units are too small
+for that line, about 3.4 mV of trip against the 1.6 mV budgeted, as the sizing
+report already gives. The table is in Mismatch of the SKY130 resistor arrays.
+
 Results of the MOS cells
 ------------------------
 
