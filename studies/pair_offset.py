@@ -13,7 +13,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from mound.blocks.mismatch import seed_text, set_seeds, spread
+from mound.blocks.mismatch import sample_runs, seed_text, spread
 from mound.blocks.signoff_run import StudyError
 from studies.mirror_mutant import NUMBER, ROOT, holds
 
@@ -48,18 +48,11 @@ def run_set(index, samples, jobs, out):
 
 def read_set(out, index, samples):
     """Offset of every sample of a seed set, by seed, each checked for its seed and for mismatch on."""
-    runs = Path(out) / "spec" / BENCH
     values = {}
-    for seed in set_seeds(index, samples):
-        folders = list(runs.glob(f"tt*_sample_{seed}"))
-        if len(folders) != 1:
-            raise StudyError(f"{runs} holds {len(folders)} runs of sample {seed}")
-        deck = (folders[0] / "run.sp").read_text()
-        if not re.search(rf"^\.option seed={seed}\b", deck, re.MULTILINE):
-            raise StudyError(f"{folders[0]} is not the run of seed {seed}")
-        if mismatch_factor(deck) <= 0:
-            raise StudyError(f"{folders[0]} runs with the kit's mismatch off")
-        values[seed] = offset((folders[0] / "run.log").read_text(), folders[0])
+    for seed, folder in sample_runs(out, BENCH, index, samples).items():
+        if mismatch_factor((folder / "run.sp").read_text()) <= 0:
+            raise StudyError(f"{folder} runs with the kit's mismatch off")
+        values[seed] = offset((folder / "run.log").read_text(), folder)
     return values
 
 

@@ -14,7 +14,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from mound.blocks.mismatch import seed_text, set_seeds, spread
+from mound.blocks.mismatch import sample_runs, seed_text, spread
 from mound.blocks.signoff_run import StudyError
 from studies.mirror_mutant import NUMBER, ROOT
 from studies.pair_offset import mismatch_factor, model_file
@@ -69,18 +69,11 @@ def run_set(index, samples, jobs, out, layout=False):
 
 def read_set(out, quantity, index, samples):
     """The figure of every sample of a seed set, by seed, each run checked for its seed and for mismatch on."""
-    runs = Path(out) / "spec" / quantity.bench
     values = {}
-    for seed in set_seeds(index, samples):
-        folders = list(runs.glob(f"tt*_sample_{seed}"))
-        if len(folders) != 1:
-            raise StudyError(f"{runs} holds {len(folders)} runs of sample {seed}")
-        deck = (folders[0] / "run.sp").read_text()
-        if not re.search(rf"^\.option seed={seed}\b", deck, re.MULTILINE):
-            raise StudyError(f"{folders[0]} is not the run of seed {seed}")
-        if mismatch_factor(deck) <= 0:
-            raise StudyError(f"{folders[0]} runs with the kit's mismatch off")
-        values[seed] = printed((folders[0] / "run.log").read_text(), quantity.figure, folders[0])
+    for seed, folder in sample_runs(out, quantity.bench, index, samples).items():
+        if mismatch_factor((folder / "run.sp").read_text()) <= 0:
+            raise StudyError(f"{folder} runs with the kit's mismatch off")
+        values[seed] = printed((folder / "run.log").read_text(), quantity.figure, folder)
     return values
 
 

@@ -174,9 +174,11 @@ def reused_set(text, out, index, samples):
     return values
 
 
-def read_set(out, index, samples):
-    runs = Path(out) / "spec" / "trip"
-    values = {}
+def sample_runs(out, bench, index, samples):
+    """The folder of every sample of a seed set that signoff sim left for a bench, by seed, each checked for its
+    seed."""
+    runs = Path(out) / "spec" / bench
+    found = {}
     for seed in set_seeds(index, samples):
         folders = list(runs.glob(f"tt*_sample_{seed}"))
         if len(folders) != 1:
@@ -184,8 +186,13 @@ def read_set(out, index, samples):
         deck = (folders[0] / "run.sp").read_text()
         if not re.search(rf"^\.option seed={seed}\b", deck, re.MULTILINE):
             raise StudyError(f"{folders[0]} is not the run of seed {seed}")
-        values[seed] = fall_v((folders[0] / "run.log").read_text(), folders[0])
-    return values
+        found[seed] = folders[0]
+    return found
+
+
+def read_set(out, index, samples):
+    return {seed: fall_v((folder / "run.log").read_text(), folder)
+            for seed, folder in sample_runs(out, "trip", index, samples).items()}
 
 
 def sample_deck(template, seed, cells):

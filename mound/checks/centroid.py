@@ -240,30 +240,10 @@ def _name(label):
 
 def _labels(layout, top, tech, diffusion, poly, contacted, gates):
     """Label texts on the net of every contacted source or drain region and of every gate, keyed by polygon."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {}
-    for names in (*tech.connectivity, (poly,)):
-        for name in names:
-            if name not in layers:
-                layers[name] = l2n.make_layer(index(layout, tech, name), name)
-
     # diffusion conducts only beside the gates, and poly is joined through the diffusion's cut
-    source_drain = layers[diffusion] - layers[poly]
-    l2n.register(source_drain, "source_drain")
-    conductors = dict(layers, **{diffusion: source_drain})
-    joins = list(tech.connectivity)
-    joins += [(poly, cut, upper) for lower, cut, upper in tech.connectivity
-              if lower == diffusion and (poly, cut, upper) not in joins]
-    for names in joins:
-        for name in names:
-            l2n.connect(conductors[name])
-        lower, cut, upper = names
-        l2n.connect(conductors[lower], conductors[cut])
-        l2n.connect(conductors[cut], conductors[upper])
-    for conductor, texts in tech.labels.items():
-        for name in texts:
-            l2n.connect(conductors[conductor], l2n.make_text_layer(index(layout, tech, name), name))
-    l2n.extract_netlist()
+    joins = [(poly, cut, upper) for lower, cut, upper in tech.connectivity if lower == diffusion]
+    l2n, conductors = _extracted(layout, top, tech, diffusion, poly, joins)
+    source_drain = conductors[diffusion]
 
     labels = {}
     circuit = l2n.netlist().circuit_by_name(top.name)
@@ -363,29 +343,10 @@ def _head_nets(layout, top, tech, heads):
     The poly outside the resistor marker conducts and is contacted through the same cut as the lowest
     conductors of the technology's connectivity."""
     strip, marker = tech.role("resistor").recognition[:2]
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {}
-    for names in (*tech.connectivity, (strip, marker)):
-        for name in names:
-            if name not in layers:
-                layers[name] = l2n.make_layer(index(layout, tech, name), name)
-    head_layer = layers[strip] - layers[marker]
-    l2n.register(head_layer, "heads")
-    conductors = dict(layers, **{strip: head_layer})
-
     uppers = {upper for _, _, upper in tech.connectivity}
-    joins = list(tech.connectivity)
-    joins += sorted({(strip, cut, upper) for lower, cut, upper in tech.connectivity if lower not in uppers})
-    for names in joins:
-        for name in names:
-            l2n.connect(conductors[name])
-        lower, cut, upper = names
-        l2n.connect(conductors[lower], conductors[cut])
-        l2n.connect(conductors[cut], conductors[upper])
-    for conductor, texts in tech.labels.items():
-        for name in texts:
-            l2n.connect(conductors[conductor], l2n.make_text_layer(index(layout, tech, name), name))
-    l2n.extract_netlist()
+    joins = sorted({(strip, cut, upper) for lower, cut, upper in tech.connectivity if lower not in uppers})
+    l2n, conductors = _extracted(layout, top, tech, strip, marker, joins)
+    head_layer = conductors[strip]
 
     owner, labels = {}, {}
     circuit = l2n.netlist().circuit_by_name(top.name)
@@ -428,3 +389,28 @@ def _lines(units, low, high, along):
             lines.append([unit])
             reach = high(unit)
     return [sorted(members, key=along) for members in lines]
+
+
+def _extracted(layout, top, tech, trimmed, by, joins):
+    """The cell's nets, with `trimmed` conducting only outside `by` and the extra `joins` beside the technology's
+    connectivity, labels from the technology's label layers. Returns the extractor and its conductors by name."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for names in (*tech.connectivity, (trimmed, by)):
+        for name in names:
+            if name not in layers:
+                layers[name] = l2n.make_layer(index(layout, tech, name), name)
+    part = layers[trimmed] - layers[by]
+    l2n.register(part, f"{trimmed}_conducting")
+    conductors = dict(layers, **{trimmed: part})
+    for names in list(tech.connectivity) + [join for join in joins if join not in tech.connectivity]:
+        for name in names:
+            l2n.connect(conductors[name])
+        lower, cut, upper = names
+        l2n.connect(conductors[lower], conductors[cut])
+        l2n.connect(conductors[cut], conductors[upper])
+    for conductor, texts in tech.labels.items():
+        for name in texts:
+            l2n.connect(conductors[conductor], l2n.make_text_layer(index(layout, tech, name), name))
+    l2n.extract_netlist()
+    return l2n, conductors

@@ -146,6 +146,32 @@ def arrange(tech, fingers, symmetric=False):
     return Row(list(fingers), gates, rounded, [(round(a, 6), round(b, 6)) for a, b in islands], round(x, 6))
 
 
+def rows(tech, grid, finger, orient_row):
+    """Rows drawn from a grid of slot names, with a dummy slot added at both ends of every row.
+
+    `finger(slot, number)` makes the finger of a slot and `orient_row` turns a row's fingers. The lower half of
+    the rows is the upper half turned about the array centre, with new names, and a middle row is kept symmetric."""
+    count = 0
+    built = []
+
+    def rename(name):
+        nonlocal count
+        count += 1
+        return f"{name[0]}{count}"
+
+    for index, slots in enumerate(grid):
+        partner = len(grid) - 1 - index
+        if partner < index:
+            built.append(built[partner].mirrored(rename))
+            continue
+        fingers = []
+        for slot in ["dummy"] + list(slots) + ["dummy"]:
+            count += 1
+            fingers.append(finger(slot, count))
+        built.append(arrange(tech, orient_row(fingers), symmetric=partner == index))
+    return built
+
+
 @dataclasses.dataclass(frozen=True)
 class Vertical:
     """Heights from the bottom of a row's diffusion: the gate bar below it, the gate heads above it and the

@@ -42,28 +42,14 @@ def rows(tech, role, width, length, grid):
     """The drawn rows: dummies with every terminal on B at both ends of every row, the sources shared on S."""
     stack = netlist.stack(tech, length)
     segment = length / stack
-    count = 0
-    built = []
-    for index, sides in enumerate(grid):
-        partner = len(grid) - 1 - index
-        if partner < index:
-            def rename(name):
-                nonlocal count
-                count += 1
-                return f"{name[0]}{count}"
-            built.append(built[partner].mirrored(rename))
-            continue
-        fingers = []
-        for side in ["dummy"] + sides + ["dummy"]:
-            count += 1
-            if side == "dummy":
-                fingers.append(Finger(f"D{count}", "B", "B", "B", "B", 1, segment, width))
-            else:
-                drain, gate = SIDES[side]
-                fingers.append(Finger(f"M{count}", drain, gate, "", "", stack, segment, width))
-        fingers = _orient(fingers)
-        built.append(sky130_mos.arrange(tech, fingers, symmetric=partner == index))
-    return built
+
+    def finger(side, number):
+        if side == "dummy":
+            return Finger(f"D{number}", "B", "B", "B", "B", 1, segment, width)
+        drain, gate = SIDES[side]
+        return Finger(f"M{number}", drain, gate, "", "", stack, segment, width)
+
+    return sky130_mos.rows(tech, grid, finger, _orient)
 
 
 def _orient(fingers):

@@ -94,27 +94,13 @@ def rows(tech, role, width, length, arrangement, gate="IN", source="S"):
     stack = _stack(tech, length)
     finger_width = width / arrangement.fingers
     segment = length / stack
-    count = 0
-    built = []
-    for index, slots in enumerate(arrangement.grid):
-        partner = len(arrangement.grid) - 1 - index
-        if partner < index:
-            def rename(name):
-                nonlocal count
-                count += 1
-                return f"{name[0]}{count}"
-            built.append(built[partner].mirrored(rename))
-            continue
-        fingers = []
-        for group in ["dummy"] + slots + ["dummy"]:
-            count += 1
-            if group == "dummy":
-                fingers.append(Finger(f"D{count}", source, source, source, source, 1, segment, finger_width))
-            else:
-                fingers.append(Finger(f"M{count}", group, gate, "", "", stack, segment, finger_width))
-        fingers = sky130_mos.orient(fingers, source)
-        built.append(sky130_mos.arrange(tech, fingers, symmetric=partner == index))
-    return built
+
+    def finger(group, number):
+        if group == "dummy":
+            return Finger(f"D{number}", source, source, source, source, 1, segment, finger_width)
+        return Finger(f"M{number}", group, gate, "", "", stack, segment, finger_width)
+
+    return sky130_mos.rows(tech, arrangement.grid, finger, lambda fingers: sky130_mos.orient(fingers, source))
 
 
 def build(tech, name, role, width, length, reference, outputs, dummies=1):
