@@ -20,6 +20,8 @@ DIODE_PORTS = {
     "npn": {"C1": "q1", "C2": "q2", "E": "common", "BN": "common"},
 }
 STRAP = 0.32
+# a pin is long enough along x for a via2 from above to keep via2.4a
+PIN_X = 0.37
 
 
 @dataclasses.dataclass(frozen=True)
@@ -248,12 +250,26 @@ def _bars_and_pins(canvas, straps, n_ring, p_ring, track):
             else:
                 canvas.box("met2", x - STRAP / 2, low, x + STRAP / 2, y + STRAP / 2)
             canvas.centred("via", x, y, via, via)
-        canvas.pin("met1", net, pin_x, y, STRAP, STRAP)
+        canvas.centred("via", pin_x, y, via, via)
+        canvas.pin("met2", net, pin_x, y, PIN_X, STRAP)
         pins[net] = (pin_x, y)
 
     for ring, net in ((p_ring, "C"), (n_ring, "VDD")):
-        x = guard_ring.grid_point_inside(ring.outer[0], ring.outer[0] + ring.width, track, 0.14)
-        y = guard_ring.grid_point_inside(ring.inner[1], ring.inner[3], track, 0.14)
-        canvas.pin("met1", net, x, y, 0.14, 0.14)
-        pins[net] = (x, y)
+        pins[net] = ring_pin(canvas, ring, net)
     return pins
+
+
+def ring_pin(canvas, ring, net):
+    """A met2 pin on the routing grid by the left side of a ring, joined by met2 to a via down to the ring's met1
+    in the middle of the side."""
+    tech = canvas.tech
+    track = tech.routing.pitch_x
+    via = tech.rule("via_size")
+    landing = via + 2 * tech.rule("met1_enclose_via")
+    middle = tech.snap(ring.outer[0] + ring.width / 2)
+    x = round(round(middle / track) * track, 6)
+    y = guard_ring.grid_point_inside(ring.inner[1], ring.inner[3], track, landing)
+    canvas.centred("via", middle, y, via, via)
+    canvas.box("met2", min(middle, x) - PIN_X / 2, y - STRAP / 2, max(middle, x) + PIN_X / 2, y + STRAP / 2)
+    canvas.pin("met2", net, x, y, PIN_X, STRAP)
+    return x, y

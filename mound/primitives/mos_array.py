@@ -9,6 +9,8 @@ from mound.primitives import guard_ring
 BUS = 0.28
 RING = 0.6
 PIN = 0.28
+# a pin is long enough along x for a via2 from above to keep via2.4a
+PIN_X = 0.37
 
 
 @dataclasses.dataclass
@@ -114,14 +116,15 @@ def draw(tech, name, rows, role, source, body, bar_net, down=(), order=(), upper
     for net in nets:
         x = tracks[net]
         if net in busless:
-            y = round((count - 1) * pitch, 6)
+            # neighbouring tracks' pins step up a track each, so that their pads keep m2.2
+            y = round((count - 1) * pitch + busless.index(net) * track, 6)
             _via(canvas, x, y)
-            canvas.box("met2", x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2)
+            canvas.box("met2", x - PIN_X / 2, y - PIN / 2, x + PIN_X / 2, y + PIN / 2)
         else:
             y = next(buses[net] for buses, used in bus_rows if net in used)
         low, high = min(span[net][0], y), max(span[net][1], y)
         canvas.box("met1", x - 0.13, low - 0.16, x + 0.13, high + 0.16)
-        canvas.pin("met2", net, x, y, PIN, PIN)
+        canvas.pin("met2", net, x, y, PIN_X, PIN)
         pins[net] = (x, y)
 
     ring = _ring(canvas, role, body, pins)
@@ -184,7 +187,7 @@ def _ring(canvas, role, body, pins):
     if body not in pins:
         x = guard_ring.grid_point_inside(inner[0] + 1.0, inner[2] - 1.0, track, PIN)
         _via(canvas, x, middle)
-        canvas.pin("met2", body, x, middle, PIN, PIN)
+        canvas.pin("met2", body, x, middle, PIN_X, PIN)
         pins[body] = (x, middle)
 
     outer = ring.outer

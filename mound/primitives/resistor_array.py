@@ -216,7 +216,7 @@ def draw(tech, name, width, length, resistors, dummies=2, centre=()):
                        y + mos_array.BUS / 2)
             if net in ports and net not in pins:
                 x = guard_ring.grid_point_inside(low - 1e-9, high + 1e-9, track, 0)
-                canvas.pin("met2", net, x, y, mos_array.PIN, mos_array.PIN)
+                canvas.pin("met2", net, x, y, mos_array.PIN_X, mos_array.PIN)
                 pins[net] = (x, y)
 
     # guard ring on BODY, with BODY's tracks run out to its sides
@@ -235,7 +235,7 @@ def draw(tech, name, width, length, resistors, dummies=2, centre=()):
         for x in sides:
             mos_array._via(canvas, x, y)
     x = guard_ring.grid_point_inside(sides[0] + 1.0, sides[1] - 1.0, track, mos_array.PIN)
-    canvas.pin("met2", BODY, x, where[1, BODY], mos_array.PIN, mos_array.PIN)
+    canvas.pin("met2", BODY, x, where[1, BODY], mos_array.PIN_X, mos_array.PIN)
     pins[BODY] = (x, where[1, BODY])
     missing = [port for port in ports if port not in pins]
     if missing:

@@ -4,7 +4,7 @@ from mound.devices import sky130_pnp
 from mound.layout import Canvas
 from mound.netlist import render
 from mound.primitives import guard_ring
-from mound.primitives.bipolar_array import STRAP, strap_offsets
+from mound.primitives.bipolar_array import STRAP, ring_pin, strap_offsets
 
 
 def guard_ring_cell(tech, name="guard_ring"):
@@ -37,9 +37,7 @@ def guard_ring_cell(tech, name="guard_ring"):
         canvas.pin("met2", net, x, pin_y, STRAP, STRAP)
 
     for ring, net in ((p_ring, "C"), (n_ring, "VDD")):
-        x = guard_ring.grid_point_inside(ring.outer[0], ring.outer[0] + ring.width, track, 0.14)
-        y = guard_ring.grid_point_inside(ring.inner[1], ring.inner[3], track, 0.14)
-        canvas.pin("met1", net, x, y, 0.14, 0.14)
+        ring_pin(canvas, ring, net)
 
     netlist = render("guard_ring.spice.j2", name=name, ports=("E", "B", "C", "VDD"),
                      model=tech.device("pnp_05v5").model)

@@ -51,6 +51,8 @@ class Tech:
     longest_channel: float | None = None
     mos_body: str | None = None
     primitive_top: str | None = None
+    router_layers: tuple = ()
+    supply_width: float | None = None
 
     def layer(self, name):
         return _lookup(self.layers, name, self.name, "layer")

@@ -26,6 +26,12 @@ LAYERS = {
     "met2_pin": (69, 16),
     "via2": (69, 44),
     "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "pnp_marker": (82, 44),
     "boundary": (235, 4),
 }
@@ -92,6 +98,21 @@ RULES = {
     "met2_enclose_via_all": Rule(0.055, "m2.4"),
     "latchup_tap_distance": Rule(15.0, "LU.2"),
 
+    # the router's layers above the primitives
+    "via2_size": Rule(0.20, "via2.1a"),
+    "met2_enclose_via2": Rule(0.04, "via2.4"),
+    "met2_enclose_via2_end": Rule(0.085, "via2.4a"),
+    "met3_enclose_via2": Rule(0.085, "via2.5"),
+    "met3_width": Rule(0.30, "m3.1"),
+    "met3_space": Rule(0.30, "m3.2"),
+    "met3_area": Rule(0.24, "m3.6"),
+    "via3_size": Rule(0.20, "via3.1"),
+    "met3_enclose_via3": Rule(0.09, "via3.5"),
+    "met4_enclose_via3": Rule(0.065, "m4.3"),
+    "met4_width": Rule(0.30, "m4.1"),
+    "met4_space": Rule(0.30, "m4.2"),
+    "met4_area": Rule(0.24, "m4.4a"),
+
     # res_xhigh_po: a slot contact in each head, the body in urpm
     "res_licon_width": Rule(0.19, "licon.1b"),
     "res_licon_length": Rule(2.0, "licon.1c"),
@@ -118,10 +139,12 @@ CONNECTIVITY = (
     ("li1", "mcon", "met1"),
     ("met1", "via", "met2"),
     ("met2", "via2", "met3"),
+    ("met3", "via3", "met4"),
 )
 
-LABELS = {"li1": ("li1_label", "li1_pin"), "met1": ("met1_label", "met1_pin"), "met2": ("met2_label", "met2_pin")}
-PINS = {"li1": "li1_pin", "met1": "met1_pin", "met2": "met2_pin"}
+LABELS = {"li1": ("li1_label", "li1_pin"), "met1": ("met1_label", "met1_pin"), "met2": ("met2_label", "met2_pin"),
+          "met3": ("met3_label", "met3_pin"), "met4": ("met4_label", "met4_pin")}
+PINS = {"li1": "li1_pin", "met1": "met1_pin", "met2": "met2_pin", "met3": "met3_pin", "met4": "met4_pin"}
 
 TECH = Tech(
     name="sky130",
@@ -142,4 +165,6 @@ TECH = Tech(
     # MOS devices are drawn here (mound/devices/sky130_mos.py), and no primitive draws above met2
     mos_body="sky130_mos",
     primitive_top="met2",
+    router_layers=("met3", "met4"),
+    supply_width=0.6,
 )
