@@ -166,3 +166,14 @@ def test_pair_netlist_where_no_mos_is_drawn_keeps_its_order():
     _, text = abba_pair.build(kits.get("sg13g2"), "p", "nmos", 10, 4, 2)
     drains = [line.split()[1] for line in text.splitlines() if line.startswith("x")]
     assert drains == ["B", "DA", "DB", "DB", "DA", "B"]
+
+
+def test_pins_of_different_ports_stand_two_grid_steps_apart(cells):
+    step = TECH.routing.pitch_x
+    for name, (canvas, _) in cells.items():
+        layer = canvas.layout.layer(*TECH.layer("met2_pin"))
+        pins = [(shape.text.string, shape.text.x * TECH.dbu, shape.text.y * TECH.dbu)
+                for shape in canvas.cell.shapes(layer).each() if shape.is_text()]
+        for index, (net, x, y) in enumerate(pins):
+            for other, u, v in pins[index + 1:]:
+                assert net == other or max(abs(x - u), abs(y - v)) > 1.5 * step, (name, net, other)

@@ -68,7 +68,8 @@ def draw(tech, name, rows, role, source, body, bar_net, down=(), order=(), upper
     tracks = {}
     first_track = grid_down(left_edge - 1.0, track)
     for index, net in enumerate(reversed(nets)):
-        tracks[net] = round(first_track - index * track, 6)
+        # two grid steps apart, so that no two ports' pins sit on neighbouring grid points
+        tracks[net] = round(first_track - 2 * index * track, 6)
 
     # rows, top to bottom
     origins, bus_rows = [], []

@@ -176,7 +176,7 @@ def draw(tech, name, width, length, resistors, dummies=2, centre=()):
             low, high = min(xs), max(xs)
             if net in ports:
                 point = round(round((low + high) / 2 / track) * track, 6)
-                low, high = min(low, point), max(high, point)
+                low, high = min(low, point - track), max(high, point + track)
             extents[net] = (low, high)
         for net in sorted((n for n in extents if n != BODY), key=lambda n: extents[n]):
             low, high = extents[net]
@@ -215,7 +215,7 @@ def draw(tech, name, width, length, resistors, dummies=2, centre=()):
             canvas.box("met2", low - mos_array.BUS / 2, y - mos_array.BUS / 2, high + mos_array.BUS / 2,
                        y + mos_array.BUS / 2)
             if net in ports and net not in pins:
-                x = guard_ring.grid_point_inside(low - 1e-9, high + 1e-9, track, 0)
+                x = _apart(pins.values(), low, high, y, track)
                 canvas.pin("met2", net, x, y, mos_array.PIN_X, mos_array.PIN)
                 pins[net] = (x, y)
 
@@ -241,3 +241,14 @@ def draw(tech, name, width, length, resistors, dummies=2, centre=()):
     if missing:
         raise ValueError(f"{name}: no pin drawn for {', '.join(missing)}")
     return canvas, text, arrangement
+
+
+def _apart(placed, low, high, y, track):
+    """The grid point in [low, high] nearest its middle that keeps two grid steps from every pin placed."""
+    middle = (low + high) / 2
+    for step in sorted(range(math.ceil(low / track - 1e-9), math.floor(high / track + 1e-9) + 1),
+                       key=lambda k: abs(k * track - middle)):
+        x = round(step * track, 6)
+        if all(max(abs(x - px), abs(y - py)) > 1.5 * track for px, py in placed):
+            return x
+    raise ValueError(f"no grid point between {low} and {high} um on y = {y} um keeps two steps from the other pins")
