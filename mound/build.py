@@ -3,7 +3,9 @@ from pathlib import Path
 
 from mound import sizing
 from mound import tech as kits
-from mound.blocks import bor33, render
+from mound import route
+from mound.blocks import bor33, render, routed
+from mound.route import cell as route_cell
 from mound.primitives import mos_array
 from mound.primitives import abba_pair, bipolar_array, mirror, mos_capacitor, mos_device, resistor_array, testcells
 
@@ -29,6 +31,16 @@ def block_cells(tech, block):
     return cells
 
 
+def _routed(tech):
+    """The router's test cell, with its routing report printed and kept beside the layouts."""
+    canvas, text, rows, grid = route_cell.build(tech, routed.describe())
+    folder = Path(OUT) / tech.name / "route"
+    folder.mkdir(parents=True, exist_ok=True)
+    route.write_report(rows, grid.layers, folder / "routed_cell.json")
+    print(route.report_text(rows, grid.layers), end="")
+    return canvas, text
+
+
 def _canvas(drawn):
     """A resistor array returns its canvas itself; the other primitives return an array that holds one."""
     canvas, text, _ = drawn
@@ -44,11 +56,14 @@ def _drawn(tech, name, instance):
     array, text = DRAWN[instance.primitive](tech, name, dict(instance.params))
     return array.canvas, text
 
+OUT = "build"
+
 CELLS = {
     "sky130": {
         "bipolar_array": lambda tech: bipolar_array.build(tech)[:2],
         "bipolar_array_4x4": lambda tech: bipolar_array.build(tech, (4, 4), "bipolar_array_4x4")[:2],
         "guard_ring": lambda tech: testcells.guard_ring_cell(tech),
+        "routed_cell": lambda tech: _routed(tech),
         "bor33": lambda tech: (None, render(tech, bor33.describe(tech.name))),
     },
     # netlists only until the SG13G2 adapter draws the layouts
@@ -64,6 +79,8 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
+    global OUT
+    OUT = args.out
     tech = kits.get(args.kit)
     out = Path(args.out)
     for folder in ("gds", "netlist"):

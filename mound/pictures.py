@@ -43,6 +43,12 @@ class Style:
 
 # first entry on top
 SKY130 = {
+    "met4_pin": Style(0x146b3a, "none"),
+    "met3_pin": Style(0x6b1470, "none"),
+    "via3": Style(0x0e4d2a, cut=True),
+    "met4": Style(0x1fa05a, "second third", 0x146b3a),
+    "via2": Style(0x4d0e50, cut=True),
+    "met3": Style(0xb030b8, "third", 0x7a1a80),
     "met2_pin": Style(0x8a3c00, "none"),
     "met1_pin": Style(0x0b3d91, "none"),
     "li1_pin": Style(0x5b2a86, "none"),
