@@ -83,6 +83,12 @@ layout-checks: gds
 	$(PY) -m mound.checks centroid $(RESISTORS:%=$(GDS)/%.gds)
 	$(PY) -m mound.checks ring $(DRAWN:%=$(GDS)/%.gds)
 	$(PY) -m mound.checks pins $(DRAWN:%=$(GDS)/%.gds)
+	$(PY) -m mound.checks ring $(GDS)/routed_cell.gds
+	$(PY) -m mound.checks pins $(GDS)/routed_cell.gds
+	$(PY) -m mound.checks outline $(GDS)/routed_cell.gds
+	$(PY) -m mound.checks report $(GDS)/routed_cell.gds
+	signoff extract signoff/prims_sky130.toml routed_cell
+	$(PY) -m mound.checks symmetric build/extracted/routed_cell.spice --nets OL OR
 
 test: gds
 	$(PY) -m pytest -q tests

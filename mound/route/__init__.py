@@ -90,13 +90,14 @@ class Router:
         self.tech = tech
         self.grid = Grid(tech, area)
         self.owner = {}
-        self.reserved = {}
         self.blocked = set()
         for layer, boxes in (blockages or {}).items():
             if layer not in self.grid.layers:
                 raise RoutingError(f"a blockage on {layer}, which is not a router layer ({', '.join(self.grid.layers)})")
             level = self.grid.layers.index(layer)
-            reach = self.tech.rule(f"{layer}_space") + self.tech.rule(f"{layer}_width") / 2
+            # the widest thing at a node is a supply wire or a via's pad
+            widest = max(tech.supply_width or 0, tech.rule(f"{layer}_width"), pad(tech, layer))
+            reach = self.tech.rule(f"{layer}_space") + widest / 2
             for x0, y0, x1, y1 in boxes:
                 for i in range(math.floor((x0 - reach) / self.grid.pitch), math.ceil((x1 + reach) / self.grid.pitch) + 1):
                     for j in range(math.floor((y0 - reach) / self.grid.pitch), math.ceil((y1 + reach) / self.grid.pitch) + 1):
@@ -108,10 +109,10 @@ class Router:
         level, i, j = node
         if not self.grid.inside(i, j) or node in self.blocked:
             return False
+        owner = self.owner
         for di in (-1, 0, 1):
             for dj in (-1, 0, 1):
-                near = (level, i + di, j + dj)
-                if self.owner.get(near, net) != net or self.reserved.get(near, net) != net:
+                if owner.get((level, i + di, j + dj), net) != net:
                     return False
         return True
 
@@ -133,14 +134,18 @@ class Router:
             if len(ends) < 2:
                 raise RoutingError(f"net {net.name} has {len(ends)} pin, and a net needs two")
             pins[net.name] = [self.grid.node(x, y, net.name) for x, y in ends]
+            if len(set(pins[net.name])) != len(pins[net.name]):
+                raise RoutingError(f"net {net.name} lists a pin twice")
             for i, j in pins[net.name]:
+                if (0, i, j) in self.blocked:
+                    raise RoutingError(f"net {net.name}: its pin at {self.grid.point(i, j)} um lies under a blockage")
                 for di in (-1, 0, 1):
                     for dj in (-1, 0, 1):
-                        other = self.reserved.get((0, i + di, j + dj), net.name)
+                        other = self.owner.get((0, i + di, j + dj), net.name)
                         if other != net.name:
                             raise RoutingError(f"net {net.name}: its pin at {self.grid.point(i, j)} um stands next to "
                                                f"a pin of {other}")
-                self.reserved[0, i, j] = net.name
+                self.owner[0, i, j] = net.name
 
         seconds = {pair.second: pair for pair in pairs}
         firsts = [found[pair.first] for pair in pairs]
@@ -191,13 +196,19 @@ class Router:
 
     def _search(self, tree, goal, net):
         """Cheapest path from any node of the tree to the goal, as a list of nodes from the tree outwards."""
-        guess = lambda node: abs(node[1] - goal[1]) + abs(node[2] - goal[2])
+        def guess(node):
+            # steps, and the vias that a change of row and the goal's layer ask for
+            level, i, j = node
+            vias = (2 - level if j != goal[2] else level) * self.VIA_COST
+            return (abs(i - goal[1]) + abs(j - goal[2])) * self.STEP_COST + vias
+
         queue = [(guess(node), 0, node) for node in tree]
         heapq.heapify(queue)
         cost = {node: 0 for node in tree}
         back = {}
         while queue:
-            _, spent, node = heapq.heappop(queue)
+            _, deeper, node = heapq.heappop(queue)
+            spent = -deeper
             if node == goal:
                 run = [node]
                 while run[-1] in back:
@@ -210,7 +221,7 @@ class Router:
                 if total < cost.get(step, math.inf) and self.free(step, net):
                     cost[step] = total
                     back[step] = node
-                    heapq.heappush(queue, (total + guess(step), total, step))
+                    heapq.heappush(queue, (total + guess(step), -total, step))
         return None
 
     def _mirror(self, path, net, pins, axis):
@@ -274,9 +285,8 @@ def draw(canvas, grid, paths):
             size = tech.rule(f"{cut_down}_size")
             if (i, j) not in ports:
                 canvas.centred(cut_down, x, y, size, size)
-            pad = max(size + 2 * tech.rule(f"{lower}_enclose_{cut_down}"), math.sqrt(tech.rule(f"{lower}_area")) + 0.01,
-                      width)
-            canvas.centred(lower, x, y, tech.ceil(pad), tech.ceil(pad))
+            side = max(pad(tech, lower), tech.ceil(width))
+            canvas.centred(lower, x, y, side, side)
 
 
 def _cuts(tech, lower, upper):
@@ -285,13 +295,22 @@ def _cuts(tech, lower, upper):
     return below[1], between[1]
 
 
+def pad(tech, layer):
+    """Side of the square pad that a via to or from the layer gets."""
+    below = next((names[1] for names in tech.connectivity if names[2] == layer), None)
+    above = next((names[1] for names in tech.connectivity if names[0] == layer), None)
+    enclosures = [tech.rule(f"{cut}_size") + 2 * tech.rule(f"{layer}_enclose_{cut}")
+                  for cut in (below, above) if cut and f"{layer}_enclose_{cut}" in tech.rules]
+    return tech.ceil(max(enclosures + [math.sqrt(tech.rule(f"{layer}_area")) + 0.01]))
+
+
 def _via(canvas, cut, lower, upper, x, y):
     tech = canvas.tech
     size = tech.rule(f"{cut}_size")
     canvas.centred(cut, x, y, size, size)
     for layer in (lower, upper):
-        pad = max(size + 2 * tech.rule(f"{layer}_enclose_{cut}"), math.sqrt(tech.rule(f"{layer}_area")) + 0.01)
-        canvas.centred(layer, x, y, tech.ceil(pad), tech.ceil(pad))
+        side = pad(tech, layer)
+        canvas.centred(layer, x, y, side, side)
 
 
 def report(grid, paths):

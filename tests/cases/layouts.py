@@ -1,3 +1,4 @@
+import json
 import random
 
 import klayout.db as db
@@ -444,3 +445,86 @@ def resistor_ring(path, tech, inside=True):
     drawing.box("poly", x - 345, y - 2000, x + 345, y + 2000)
     drawing.box("poly_res", x - 345, y - 1000, x + 345, y + 1000)
     return drawing.write(path)
+
+
+PRIMITIVE = (0, 0, 4000, 3000)
+PLACED_AT = (10000, 10000)
+
+
+def placed(path, tech, shapes=(), texts=(), columns=1, at=PLACED_AT):
+    """A top cell holding a small primitive (met1 and met2 with a met2 label) at `at`, or none when `at` is None, in
+    an array of `columns` spaced by twice its width, and shapes of its own as (layer, x0, y0, x1, y1) and texts as
+    (layer, text, x, y)."""
+    drawing = Drawing(tech)
+    if at is not None:
+        primitive = drawing.layout.create_cell("primitive")
+        primitive.shapes(drawing.layout.layer(*tech.layer("met1"))).insert(db.Box(*PRIMITIVE))
+        primitive.shapes(drawing.layout.layer(*tech.layer("met2"))).insert(db.Box(1000, 1000, 3000, 2000))
+        primitive.shapes(drawing.layout.layer(*tech.layer("met2_label"))).insert(db.Text("P", db.Trans(2000, 1500)))
+        step = db.Vector(2 * PRIMITIVE[2], 0)
+        drawing.cell.insert(db.CellInstArray(primitive.cell_index(), db.Trans(db.Vector(*at)), step, db.Vector(0, 0),
+                                             columns, 1))
+    for layer, *corners in shapes:
+        drawing.box(layer, *corners)
+    for layer, string, x, y in texts:
+        drawing.text(layer, string, x, y)
+    return drawing.write(path)
+
+
+def with_box(source, path, tech, layer, box):
+    """A copy of a built layout with one box (x0, y0, x1, y1 in um) added to its top cell."""
+    layout = db.Layout()
+    layout.read(str(source))
+    layout.top_cell().shapes(layout.layer(*tech.layer(layer))).insert(db.DBox(*box))
+    layout.write(str(path))
+    return path
+
+
+def with_longest_box(source, path, tech, layer, grow):
+    """A copy of a built layout whose longest box on the layer in its top cell grows by `grow` nm at its right or
+    top end. Returns the path and the box before it grew."""
+    layout = db.Layout()
+    layout.read(str(source))
+    shapes = layout.top_cell().shapes(layout.layer(*tech.layer(layer)))
+    shape = max(shapes.each(), key=lambda shape: max(shape.box.width(), shape.box.height()))
+    box = shape.box
+    if box.width() > box.height():
+        shape.box = db.Box(box.left, box.bottom, box.right + grow, box.top)
+    else:
+        shape.box = db.Box(box.left, box.bottom, box.right, box.top + grow)
+    layout.write(str(path))
+    return path, box
+
+
+WIRE = 300
+VIA = 200
+
+
+def wire(layer, x0, y0, x1, y1, width=WIRE):
+    """A straight router wire between two grid nodes in nm, as (layer, x0, y0, x1, y1) with its ends half a width
+    beyond the nodes."""
+    half = width // 2
+    return (layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def routed(path, tech, wires=(), vias=(), labels=()):
+    """Router shapes in a top cell: wires as from wire(), via3 cuts with square pads on met3 and met4 at (x, y), and
+    net labels (name, x, y) on met3_pin and met3_label."""
+    drawing = Drawing(tech)
+    for layer, *corners in wires:
+        drawing.box(layer, *corners)
+    for x, y in vias:
+        drawing.square("via3", x, y, VIA // 2)
+        drawing.square("met3", x, y, 250)
+        drawing.square("met4", x, y, 250)
+    for name, x, y in labels:
+        drawing.text("met3_pin", name, x, y)
+        drawing.text("met3_label", name, x, y)
+    return drawing.write(path)
+
+
+def routing_report(path, rows):
+    """A routing report as the router writes it, from (net, met3 um, met4 um)."""
+    path.write_text(json.dumps([{"net": net, "met3": met3, "met4": met4, "vias": 0, "bends": 0}
+                                for net, met3, met4 in rows], indent=1) + "\n")
+    return path
