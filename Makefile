@@ -76,6 +76,7 @@ PICTURES := $(filter-out bipolar_array_4x4 $(TALL),$(DRAWN))
 pictures: gds
 	$(PY) -m mound.pictures $(PICTURES:%=$(GDS)/%.gds) --out doc/pictures
 	$(PY) -m mound.pictures $(TALL:%=$(GDS)/%.gds) --width 300 --out doc/pictures
+	$(PY) -m mound.pictures $(GDS)/routed_cell.gds --out doc/pictures
 
 layout-checks: gds
 	$(PY) -m mound.checks centroid $(MATCHED:%=$(GDS)/%.gds)

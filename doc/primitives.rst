@@ -156,18 +156,19 @@ end. The rows and columns are chosen for the outline nearest a square, and
 the rows' estimated height is held to 25.5 µm, so that the ring around them
 stays within the 15 µm tap distance of LU.2 from every part.
 Each row has a met2 bus above it for every drain net and one below it for S.
-The buses end on met1 tracks at the left, which join the rows and carry the
-gate bar, and each port's pin sits on its bus on the routing grid. The guard
+The buses end on met1 tracks at the left, two grid steps apart, which join the
+rows and carry the gate bar, and each port's pin sits on its bus on the
+routing grid, 0.37 µm long along x so that the router's via2 can land on it. The guard
 ring is the body's tap (B): an n-tap ring in the array's well for PMOS, a
 p-tap ring for NMOS, with a via to a met2 pin on its bottom side.
 
 =====================  ======================  =========  ============  ===============
 Cell                   Ratio and unit (µm)     Fingers    Grid          Size (µm)
 =====================  ======================  =========  ============  ===============
-bor33_pg_mirror        PMOS 1:8:2:2 of 2/4     1          3 x 5         38.73 x 21.05
-bor33_nb_mirror        NMOS 1:1:1:3 of 4/20    2 of 2/20  4 x 3         109.06 x 26.82
-bor33_comparator_load  PMOS 1:1 of 4/40        2 of 2/40  4 x 1         87.32 x 22.89
-bor33_a1_load          NMOS 1:1 of 4/80        2 of 2/80  4 x 1         127.60 x 22.68
+bor33_pg_mirror        PMOS 1:8:2:2 of 2/4     1          3 x 5         40.60 x 21.05
+bor33_nb_mirror        NMOS 1:1:1:3 of 4/20    2 of 2/20  4 x 3         110.93 x 26.82
+bor33_comparator_load  PMOS 1:1 of 4/40        2 of 2/40  4 x 1         88.27 x 22.89
+bor33_a1_load          NMOS 1:1 of 4/80        2 of 2/80  4 x 1         128.54 x 22.68
 =====================  ======================  =========  ============  ===============
 
 The A1 load, two loose stacks before, is one mirror (IN on DX, OUT1 on O1).
@@ -202,8 +203,8 @@ below it, which for the 10 µm wide A1 units allows two rows.
 ======================  ===========================  ===================  ===============  =========
 Cell                    Units                        Rows                 Size (µm)        Area
 ======================  ===========================  ===================  ===============  =========
-bor33_a1_pair           PMOS 14 a side of 10/10      2, ABBA over BAAB    173.36 x 31.63   5483 µm²
-bor33_comparator_pair   NMOS 2 a side of 10/4        1, ABBA              35.05 x 17.16    601 µm²
+bor33_a1_pair           PMOS 14 a side of 10/10      2, ABBA over BAAB    175.66 x 31.63   5556 µm²
+bor33_comparator_pair   NMOS 2 a side of 10/4        1, ABBA              37.34 x 17.16    641 µm²
 ======================  ===========================  ===================  ===============  =========
 
 .. image:: pictures/bor33_a1_pair.png
@@ -248,11 +249,11 @@ as a cell of its own, to sign off the longest stack that the block uses.
 =====================  ====================  ===============  =========
 Cell                   Device                Size (µm)        Area
 =====================  ====================  ===============  =========
-bor33_pg_cap           PMOS 1 x 8/20         25.38 x 13.69    347 µm²
-bor33_o1_cap           NMOS 4 x 20/20        85.94 x 25.44    2186 µm²
-bor33_release_cap      NMOS 1 x 20/18        23.25 x 25.44    591 µm²
-bor33_trigger_cap      PMOS 1 x 4/4          9.55 x 9.55      91 µm²
-bor33_startup_pullup   PMOS 0.42/240         248.53 x 5.87    1459 µm²
+bor33_pg_cap           PMOS 1 x 8/20         25.84 x 13.69    354 µm²
+bor33_o1_cap           NMOS 4 x 20/20        86.41 x 25.44    2198 µm²
+bor33_release_cap      NMOS 1 x 20/18        23.71 x 25.44    603 µm²
+bor33_trigger_cap      PMOS 1 x 4/4          10.02 x 9.55     96 µm²
+bor33_startup_pullup   PMOS 0.42/240         249.45 x 5.87    1464 µm²
 =====================  ====================  ===============  =========
 
 .. image:: pictures/bor33_pg_cap.png
@@ -302,7 +303,7 @@ units before it compares sizes.
 Cell                  Resistors (units 0.69 µm wide)                        Size (µm)      Area
 ====================  ====================================================  =============  ========
 bor33_core_resistors  R2X 8, R2Y 8, R1 4 strings of 3, units 76.75 µm long  33.44 x 88.83  2970 µm²
-bor33_divider         RTOP 55, RHYS 2, RBOT 41, units 26.69 µm long         97.34 x 37.77  3677 µm²
+bor33_divider         RTOP 55, RHYS 2, RBOT 41, units 26.69 µm long         97.34 x 38.23  3721 µm²
 ====================  ====================================================  =============  ========
 
 In the core the row reads, from the left, 1 Y X 1 Y X 1 1 Y X 1 Y X 1 1 X Y 1
@@ -382,7 +383,7 @@ a1_load_out1            0.9998 to 1.0003    ss_cold, -40 °C   0.95 to 1.10
 pg_cap_ratio            0.5790 to 0.6131    ff_hot, -40 °C    0.45 to 0.75
 o1_cap_ratio            0.9372 to 0.9531    ss_cold, 125 °C   0.85 to 1.15
 release_cap_ratio       0.9816 to 0.9890    ss_cold, 125 °C   0.85 to 1.15
-trigger_cap_ratio       1.0297 to 1.0400    ff_hot, -40 °C    0.85 to 1.15
+trigger_cap_ratio       1.0306 to 1.0408    ff_hot, -40 °C    0.85 to 1.15
 ======================  ==================  ================  ==============
 
 The mirror outputs read above 1 where they sit at a larger drain voltage than

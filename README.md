@@ -2,7 +2,7 @@
 
 MOUND generates bor33, a brown-out and power-on-reset monitor for a 3.3 V rail, on SKY130 and IHP SG13G2. A bandgap core made of a common-centroid bipolar array, two equal resistors R2 and one R1 sets the reference, a resistor divider with a hysteresis tap compares the supply against it, and a delay stage holds RESET_N low after the supply has come up. Every layout and netlist is drawn from Python: a technology table per kit in `mound/tech`, device bodies in `mound/devices`, primitives in `mound/primitives` and the project's own layout checks in `mound/checks`.
 
-What exists today is the technology tables of both kits, the pnp_05v5 unit, the guard ring and the bipolar array (cell `bipolar_array`, one 3x3 tile with a dummy ring) on SKY130, the thick-oxide MOS body and res_xhigh_po strips with the block's current mirrors and ABBA pairs (common centroid with dummies), interdigitated resistor arrays and MOS capacitors drawn at the block's sizes on SKY130, all with their netlists, layout checks and sign-off, the sizing of the core and divider on both kits in `mound/sizing`, and the bor33 block on both kits at transistor level. The block is described once in `mound/blocks/bor33.py` and rendered to `build/sky130/netlist/bor33.spice` and `build/sg13g2/netlist/bor33.spice`, the SG13G2 one with a core of 24 npn13G2 tiles. On SKY130 every row of its specification and of the project's own is met on the schematic. On SG13G2 every row benched in `make check` is met on the schematic, the stretch row drift among them, but the trip σ over 200 samples is above the design target of 18 mV (see `doc/bor33.rst`). Neither has a layout yet. The sizing sweeps VBE(T) of each kit's bipolar in ngspice, sizes R1, R2/R1, the divider and the SG13G2 tile count, and writes one data file per kit in `mound/sizing/data` and the report `doc/sizing.rst`.
+What exists today is the technology tables of both kits, the pnp_05v5 unit, the guard ring and the bipolar array (cell `bipolar_array`, one 3x3 tile with a dummy ring) on SKY130, the thick-oxide MOS body and res_xhigh_po strips with the block's current mirrors and ABBA pairs (common centroid with dummies), interdigitated resistor arrays and MOS capacitors drawn at the block's sizes on SKY130, the two-metal router (`mound/route`) with its routed test cell, all with their netlists, layout checks and sign-off, the sizing of the core and divider on both kits in `mound/sizing`, and the bor33 block on both kits at transistor level. The block is described once in `mound/blocks/bor33.py` and rendered to `build/sky130/netlist/bor33.spice` and `build/sg13g2/netlist/bor33.spice`, the SG13G2 one with a core of 24 npn13G2 tiles. On SKY130 every row of its specification and of the project's own is met on the schematic. On SG13G2 every row benched in `make check` is met on the schematic, the stretch row drift among them, but the trip σ over 200 samples is above the design target of 18 mV (see `doc/bor33.rst`). Neither has a layout yet. The sizing sweeps VBE(T) of each kit's bipolar in ngspice, sizes R1, R2/R1, the divider and the SG13G2 tile count, and writes one data file per kit in `mound/sizing/data` and the report `doc/sizing.rst`.
 
 ## Set-up and use
 
@@ -19,7 +19,7 @@ A fresh machine needs only this clone and the tools below on PATH:
 
 `make ledger` writes `doc/cpu_ledger.rst`, the CPU seconds of the ngspice runs of the last `signoff run` of each configuration, per bench and per fault, with their totals, read from the run folders in `build/signoff`. A run's time is taken from the creation of its log to the last write of it, which is its CPU time only while no core of the machine is oversubscribed. The command fails when a configuration has no finished run there, and `make ledger CONFIGS="prims_sky130 bor33_sky130"` narrows it to the configurations named. It is not part of `make check` either.
 
-The primitives and their measured figures are described in `doc/primitives.rst`, the sizing in `doc/sizing.rst`, the block in `doc/bor33.rst`, and the findings of the design reviews with their status in `doc/design_review.rst`.
+The primitives and their measured figures are described in `doc/primitives.rst`, the router in `doc/router.rst` (`python -m studies.route_benchmark` times it), the sizing in `doc/sizing.rst`, the block in `doc/bor33.rst`, and the findings of the design reviews with their status in `doc/design_review.rst`.
 
 ## Sign-off
 
@@ -27,7 +27,7 @@ The project is judged by `signoff`, a sign-off command that must be installed on
 
 | Configuration | Holds |
 |---|---|
-| signoff/prims_sky130.toml | bipolar_array and guard_ring on SKY130, and bor33's mirrors, ABBA pairs, resistor arrays, MOS capacitors and start-up pull-up as cells of their own, their benches (dvbe, mirror, pair and resistor ratios, gate capacitances) and the planted faults |
+| signoff/prims_sky130.toml | bipolar_array and guard_ring on SKY130, bor33's mirrors, ABBA pairs, resistor arrays, MOS capacitors and start-up pull-up as cells of their own, the router's routed_cell, their benches (dvbe, mirror, pair and resistor ratios, gate capacitances) and the planted faults |
 | signoff/prims_sg13g2.toml | the 24-tile npn13G2 array on SG13G2 and its dvbe bench, on the schematic |
 | signoff/bor33_sky130.toml | bor33 on SKY130: every bench on the schematic, and the block faults |
 | signoff/bor33_sg13g2.toml | bor33 on SG13G2: every bench on the schematic, the VCE bench, and the block faults |
