@@ -400,3 +400,15 @@ def test_benchmark_rows_refuse_another_set_of_instances(rows, message):
     block, drawn = benchmark_block([name for row in route_benchmark.ROWS for name in row])
     with pytest.raises(route.RoutingError, match=f"^the rows of rows {message}"):
         route_benchmark.place_rows(TECH, block, drawn, rows)
+
+
+def test_placed_cells_block_the_router_on_its_own_layers():
+    from mound.layout import Canvas
+    from mound.route import cell as route_cell
+    canvas = Canvas.new(TECH, "blocker")
+    canvas.box("met3", 1.0, 2.0, 3.0, 4.0)
+    canvas.box("met2", 0.0, 0.0, 5.0, 5.0)
+    found = route_cell._blockages(TECH, {"a": (canvas, {}), "b": (canvas, {})},
+                                  {"a": (False, 10.0, 0.0), "b": (True, 10.0, 0.0)})
+    assert sorted(found) == ["met3"]
+    assert sorted(found["met3"]) == [(7.0, 2.0, 9.0, 4.0), (11.0, 2.0, 13.0, 4.0)]

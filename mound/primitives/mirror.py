@@ -128,8 +128,7 @@ def _drawn(tech, role, built):
     lines = []
     for row in built:
         for finger in row.fingers:
-            drain = "S" if finger.group == "S" else finger.group
-            lines.extend(netlist.mos(tech, role, finger.name, drain, finger.gate, "S", "B", finger.width,
+            lines.extend(netlist.mos(tech, role, finger.name, finger.group, finger.gate, "S", "B", finger.width,
                                      finger.length * finger.segments))
     return lines
 

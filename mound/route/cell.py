@@ -102,11 +102,12 @@ def build(tech, block):
     area = (x0, y0, x1, y1)
     edges = _edges(tech, area, axis, block.constraints.get("edge", {}))
 
+    blockages = _blockages(tech, drawn, placed)
     supplies = set(block.constraints.get("supplies", ()))
     nets = [route.Net(net, tuple(points), net in supplies, tuple(edges.get(net, ())))
             for net, points in ends.items()]
     pairs = [route.Pair(first, second, axis) for first, second in block.constraints.get("symmetric", ())]
-    router = route.Router(tech, area)
+    router = route.Router(tech, area, blockages)
     paths = router.route(nets, pairs)
 
     # the cell: the primitives as instances, then the router's shapes and the ports' labels
@@ -128,6 +129,20 @@ def build(tech, block):
             canvas.centred(f"{lower}_pin", x, y, tech.rule(f"{lower}_width"), tech.rule(f"{lower}_width"))
     rows = route.report(router.grid, paths)
     return canvas, render(tech, block), rows, router.grid
+
+
+def _blockages(tech, drawn, placed):
+    """Boxes that the placed primitives draw on the router's layers, in the cell's coordinates."""
+    found = {}
+    for name, (canvas, _pins) in drawn.items():
+        mirrored, dx, dy = placed[name]
+        for layer in tech.router_layers:
+            shapes = db.Region(canvas.cell.begin_shapes_rec(canvas.index(layer)))
+            for box in (shape.bbox() for shape in shapes.each()):
+                x0, y0, x1, y1 = (value * canvas.layout.dbu for value in (box.left, box.bottom, box.right, box.top))
+                xs = (dx - x1, dx - x0) if mirrored else (x0 + dx, x1 + dx)
+                found.setdefault(layer, []).append((xs[0], y0 + dy, xs[1], y1 + dy))
+    return found
 
 
 def _edges(tech, area, axis, edge):
