@@ -9,7 +9,7 @@ from tests.cases import layouts
 from tests.cases.layouts import PLACED_AT, PRIMITIVE, wire
 
 TECH = kits.get("sky130")
-EXTRACTED = Path(__file__).parent / "fixtures" / "routed_cell_sky130.spice"
+EXTRACTED = Path(__file__).parent / "cases" / "route" / "extracted_pair.spice"
 
 
 @pytest.fixture(scope="module")
@@ -163,7 +163,7 @@ def test_symmetric_check_needs_two_nets(tmp_path, capsys):
     assert "takes --nets" in capsys.readouterr().err
 
 
-def test_extracted_routed_cell_passes(capsys):
+def test_netlist_in_the_form_magic_writes_passes(capsys):
     result = symmetric.check(EXTRACTED, "OL", "OR")
     assert result.passed, result.messages
     assert 0 < result.figure < 5
