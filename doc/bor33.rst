@@ -101,9 +101,9 @@ Figures at each corner
 
 Every binding row of the specification and every row of the project's own is
 met on the schematic at every corner and temperature, and at every tramp and
-cload of the ramp rows. The trip σ at tt is 12.1 mV over 40 samples (seeds 1
-to 40) against the 25 mV allowed, and other seed sets give more (Mismatch,
-below). Every row waits for the block's layout, because it must also
+cload of the ramp rows. The trip σ at tt is 16.6 mV over 40 samples (seeds 1
+to 40) against the 25 mV allowed, with the drawn primitives' netlists; before
+them the same seeds gave 12.1 mV, the lowest of five sets (Mismatch, below). Every row waits for the block's layout, because it must also
 hold on the extracted netlist. The table gives, at each corner, the figure
 nearest the row's limit.
 
@@ -542,30 +542,47 @@ its sizes. Its best figure over 200 samples is 21.04 mV, and the locked row
 gives 22.5 mV over seeds 1 to 40 against 25 mV, a margin that a new draw on
 the extracted netlist loses with a probability of about 4.6 %.
 
-The corner table above and the comparison below come from the ``signoff run``
-of ``.ci/run`` on a clean clone, on two cores, on 2026-12-26 08:11, the run of
-the CPU ledger (``doc/cpu_ledger.rst``). Every row that it benches is met on the
-schematic, the drift row among them, and every fault is caught. No size of
-the block changed in the resize study, so every row keeps its margin: the
-figures at each corner are those of the run of 2026-12-25, whose table this
-one replaces.
+The corner tables and the comparison below come from the SKY130 ``signoff
+run`` of the ``.ci/run`` of 2026-12-26 11:25 on a clean clone and from
+``signoff run signoff/bor33_sg13g2.toml`` of 2026-12-26 09:41, both with the
+netlists of the drawn primitives (Primitives on SKY130). Every row that they
+bench is met on the schematic and every fault is caught.
+
+On SKY130 the block's mirrors, pairs and divider are now the drawn arrays:
+the NB mirror, the comparator load and A1's load have each unit split into
+two fingers, A1's load is one mirror, every row of an array ends in a dummy
+and the divider has a dummy strip in its middle. The rows with the mismatch
+off move by a few per mille or less, except the delay, 2.59 to 2.63 µs at
+ss_cold and -40 °C, and the ramp_low sample, 0.077 to 0.090 V, both far from
+their limits. The trip σ over seeds 1 to 40 moves from 12.1 to 16.6 mV,
+because the split devices and the dummies draw other numbers for the same
+seeds. Over the 200 samples of five seed sets (seeds 1 to 40, 10001 to
+10040, 20001 to 20040, 30001 to 30040 and 40001 to 40040) it is 16.54 mV
+(95 % interval 15.06 to 18.34 mV), as before; the sets give 16.59, 16.36,
+19.14, 14.05 and 16.00 mV. The budget lines were not run again on this
+netlist. On SG13G2, where no MOS is drawn yet, only A1's load changed, to one
+mirror with a dummy gate at each end, and the comparator load's dummies lost
+their second gate. No row with the mismatch off moved, and the trip σ over
+seeds 1 to 40 moves from 22.5 to 24.8 mV for the same reason, 0.2 mV inside
+the 25 mV of the row. The 200 samples of the SG13G2 study were not run again
+on this netlist.
 
 ==============  ==========================================  =================================
 Row             SG13G2 worst (corner)                       SKY130 worst (corner)
 ==============  ==========================================  =================================
-trip_fall       2.843 V (ss_cold, 125 °C), low 2.800 V      2.786 V (ff_hot, 125 °C), high 2.802 V
-trip_sigma      22.5 mV (seeds 1 to 40)                     12.1 mV (seeds 1 to 40)
+trip_fall       2.843 V (ss_cold, 125 °C), low 2.800 V      2.787 V (ff_hot, 125 °C), high 2.804 V
+trip_sigma      24.8 mV (seeds 1 to 40)                     16.6 mV (seeds 1 to 40)
 hysteresis      70.8 mV (ff_hot, 125 °C)                    75.4 mV (ff_hot, 125 °C)
-iq              4.57 µA (ff_hot, 125 °C)                    2.58 µA (ff_hot, 125 °C)
-delay           3.41 µs (ss_cold, -40 °C)                   2.59 µs (ss_cold, -40 °C)
-ramp_release    2.894 V (tt, 1 pF, 10 ms)                   2.878 V (ff_hot, 1 pF, 10 ms)
-ramp_low        0.099 V (ff_hot, 50 fF, 10 µs)              0.077 V (tt, 1 pF, 1 ms)
+iq              4.57 µA (ff_hot, 125 °C)                    2.59 µA (ff_hot, 125 °C)
+delay           3.41 µs (ss_cold, -40 °C)                   2.63 µs (ss_cold, -40 °C)
+ramp_release    2.894 V (tt, 1 pF, 10 ms)                   2.884 V (ff_hot, 1 pF, 10 ms)
+ramp_low        0.099 V (ff_hot, 50 fF, 10 µs)              0.090 V (ff_hot, 1 pF, 1 ms)
 npn_vce         0.664 V (ss_cold, -40 °C)
-hold_low        0.0998 V (ss_cold, -40 °C)                  0.098 V (tt, 27 °C)
-release_delay   40.8 to 131.1 µs                            79.3 to 111.9 µs
-startup_vref    1.026 to 1.041 V                            1.223 to 1.230 V
-startup_settle  81.8 µs (ss_cold, -40 °C)                   46.9 µs (ss_cold, -40 °C)
-drift           83.4 ppm/°C (ss_cold)                       27.4 ppm/°C (ss_cold)
+hold_low        0.0998 V (ss_cold, -40 °C)                  0.097 V (tt, 125 °C)
+release_delay   40.8 to 131.1 µs                            79.4 to 110.7 µs
+startup_vref    1.026 to 1.041 V                            1.224 to 1.231 V
+startup_settle  81.7 µs (ss_cold, -40 °C)                   47.7 µs (ss_cold, -40 °C)
+drift           83.4 ppm/°C (ss_cold)                       26.0 ppm/°C (ss_cold)
 leakage_total   0.00030 µA (ff_hot, 125 °C)                 0.0019 µA (ff_hot, 125 °C)
 ==============  ==========================================  =================================
 
