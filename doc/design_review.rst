@@ -50,7 +50,7 @@ S2     The release delay has no value, measurement or limit         moderate  sc
 3.1    The locked seeds were a lucky draw on SKY130                 moderate  closed on the schematic: ``make mismatch`` gives σ over five sets of 40 (seeds 1 to 40, 10001 to 10040, 20001 to 20040, 30001 to 30040, 40001 to 40040) with a chi-square 95 % interval, and each budget line over seeds 1 to 80; SKY130 16.54 mV over the 200 samples (15.06 to 18.34 mV), the locked seeds the lowest set at 12.07 mV
 3.2    Extracted netlists lose what the benches probe               serious   open, waits for the block layout (no GDS of bor33 yet); ``bor33_*:spec:*``
 3.3    The SG13G2 trip σ is above the design target                 serious   open, out of reach within the CI budget: 21.04 mV over the 200 samples (19.16 to 23.33 mV); over seeds 1 to 80 A1's offset 11.65 mV against 7.13 mV budgeted (its load) and the bipolar line 16.62 mV; every smaller A1 offset tried misses startup_settle or headroom (``studies.a1_resize``), and the 42 tiles needed with A1 as built would bring ``.ci/run`` to about 47 minutes; locked row 22.5 mV over seeds 1 to 40
-3.4    The CI budget was spent before any layout existed            serious   open: drift bench back in the SG13G2 configuration (five temperatures, fall 2.89 to 2.74 V, 171 CPU s); CPU ledger ``doc/cpu_ledger.rst`` from ``make ledger``, 4312 CPU s of ngspice in the ``.ci/run`` of 2026-12-26 08:11 (38 minutes on two cores), 3764 of them SG13G2; the extraction cost on SG13G2 waits for a layout
+3.4    The CI budget was spent before any layout existed            serious   open: drift bench back in the SG13G2 configuration (five temperatures, fall 2.89 to 2.74 V, 171 CPU s); CPU ledger ``doc/cpu_ledger.rst`` from ``make ledger``, now read from the ``.ci/run`` of 2026-12-26 11:55 on six cores of a machine on which the same SG13G2 runs take 3.6 times as long as on the one of the earlier ledger (4312 CPU s, 38 minutes on two cores); the extraction cost on SG13G2 waits for a layout
 3.5    The router's layers were the primitives' layers              serious   closed on SKY130: primitives below met2 (``tests/test_mos.py``), the router on met3 and met4; ``routed_cell`` routed straight across the bipolar array and an ABBA pair passes DRC and LVS, and the ``outline`` check finds no router shape on a primitive's layers inside its outline
 3.6    An ABBA pair σ row cannot fail                               serious   closed on SKY130: ratio rows of both pairs after extraction at every corner (1 within 1 %), four mutant netlists read 0.929, 0.867, 0.5 and 0.333; centroid fault ``abba_swap``; A1 offset 0.486 mV over 200 samples against 0.454 mV by Pelgrom
 =====  ===========================================================  ========  ======================================================

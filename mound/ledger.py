@@ -31,6 +31,7 @@ class Group:
     name: str
     runs: list = field(default_factory=list)
     command: bool = False
+    checks: tuple = ()
 
     @property
     def seconds(self):
@@ -140,7 +141,14 @@ def read_fault(folder):
     if (folder / "run").is_dir():
         spec = folder / "run" / "spec"
         if not spec.is_dir():
-            raise LedgerError(f"{folder}: the fault's run has no spec folder")
+            # a fault that a layout check must catch runs no bench; its report names the checks it ran
+            report = folder / "run" / "report.json"
+            if not report.is_file():
+                raise LedgerError(f"{folder}: the fault's run has no spec folder and no report.json")
+            _verdict, checks, _faults = read_report(report)
+            if not checks or "spec" in checks:
+                raise LedgerError(f"{folder}: the fault's run has no spec folder")
+            return Group(folder.name, checks=tuple(sorted(checks)))
         runs = [run for bench in read_benches(spec) for run in bench.runs]
         if not runs:
             raise LedgerError(f"{spec}: the fault's run holds no bench")
@@ -207,6 +215,9 @@ def group_table(label, groups):
     for group in groups:
         if group.command:
             rows.append((group.name, 0, "", "", "check command, no ngspice run", ""))
+            continue
+        if group.checks:
+            rows.append((group.name, 0, "", "", f"{', '.join(group.checks)} only, no ngspice run", ""))
             continue
         longest = group.longest()
         where = f"``{longest.name}``" if label == "Bench" else f"``{longest.bench}/{longest.name}``"

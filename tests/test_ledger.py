@@ -213,3 +213,37 @@ def test_no_creation_time_fails(tmp_path, monkeypatch):
                         lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout="0\n", stderr=""))
     with pytest.raises(ledger.LedgerError, match="no creation time"):
         ledger.created([path])
+
+
+def test_fault_caught_by_a_layout_check_counts_no_run(starts, tmp_path):
+    folder = alpha(starts, tmp_path)
+    run = folder / "faults" / "via" / "run"
+    run.mkdir(parents=True)
+    (run / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": {"lvs": {"seconds": 2.0, "items": []}}}))
+    write_report(folder, {"drc": 1.0, "spec": 9.0, "faults": 4.5}, faults=("cut", "ring", "via"))
+    config = ledger.read_configuration(tmp_path, folder.name)
+    via = next(group for group in config.faults if group.name == "via")
+    assert (via.runs, via.checks, via.command) == ([], ("lvs",), False)
+    assert "lvs only, no ngspice run" in ledger.group_table("Fault", config.faults)
+
+
+@pytest.mark.parametrize("checks", [{"spec": 3.0, "lvs": 2.0}, {}])
+def test_fault_run_without_spec_folder_but_with_a_spec_check_fails(starts, tmp_path, checks):
+    folder = alpha(starts, tmp_path)
+    run = folder / "faults" / "via" / "run"
+    run.mkdir(parents=True)
+    if checks:
+        write_report(run, checks)
+    else:
+        (run / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": {}}))
+    write_report(folder, {"drc": 1.0, "spec": 9.0, "faults": 4.5}, faults=("cut", "ring", "via"))
+    with pytest.raises(ledger.LedgerError, match="has no spec folder"):
+        ledger.read_configuration(tmp_path, folder.name)
+
+
+def test_fault_run_without_report_fails(starts, tmp_path):
+    folder = alpha(starts, tmp_path)
+    (folder / "faults" / "via" / "run").mkdir(parents=True)
+    write_report(folder, {"drc": 1.0, "spec": 9.0, "faults": 4.5}, faults=("cut", "ring", "via"))
+    with pytest.raises(ledger.LedgerError, match="no spec folder and no report.json"):
+        ledger.read_configuration(tmp_path, folder.name)
