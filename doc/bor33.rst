@@ -57,6 +57,13 @@ is up. While SU is high, one NMOS sinks current from PG, which turns the output
 device on, and a second path sources current into O1. Both are fully off in
 normal operation, and SU also drives the hold device of the release capacitor.
 
+On SKY130 the netlist also has a DC solution with VREF near VDD, A1 and the
+PG mirror driven hard and RESET_N low. The start-up acts only on a core with
+too little current, so it does not leave that state. A plain DC operating
+point at 3.3 V can land in it, and a simulation of the block therefore starts
+from a supply ramp or from the node set of the core and of A1 that
+``mound/blocks/operating.py`` gives.
+
 Comparator and hysteresis
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -148,10 +155,15 @@ Ramps, holds and the release delay
 On a rising ramp RESET_N is released at the end of the release delay, at
 3.3 V for tramp of 10 and 100 µs and between 2.88 and 3.24 V for 1 and 10 ms.
 On a falling ramp RESET_N stays below 0.1 V from its first fall to the end of
-the window at VDD = 0.8 V. The ramp bench starts its rise from the DC
-operating point at 0.1 V, with the slope of a ramp from 0 V, because at ff and
-125 °C the solver failed to converge below about 30 mV and a run from 0 V took
-up to 150 s. No device conducts at 0.1 V, and the row's window opens at 0.8 V.
+the window at VDD = 0.8 V. The delay row is met for a fall that stops at
+2.5 V. On SKY130 a fall at that rate that goes on to about 1 V is flagged
+later at -40 °C, because the release Schmitt trigger switches slowly at that
+supply.
+
+The ramp bench starts its rise from the DC operating point at 0.1 V, with the
+slope of a ramp from 0 V, because at ff and 125 °C the solver failed to
+converge below about 30 mV and a run from 0 V took up to 150 s. No device
+conducts at 0.1 V, and the row's window opens at 0.8 V.
 
 The hold bench holds VDD for 1 ms at each level after a rise from 0 V or a
 fall from the released state. Before a fall the supply rises from 0 V to 3.3 V
