@@ -155,10 +155,10 @@ Ramps, holds and the release delay
 On a rising ramp RESET_N is released at the end of the release delay, at
 3.3 V for tramp of 10 and 100 µs and between 2.88 and 3.24 V for 1 and 10 ms.
 On a falling ramp RESET_N stays below 0.1 V from its first fall to the end of
-the window at VDD = 0.8 V. The delay row is met for a fall that stops at
-2.5 V. On SKY130 a fall at that rate that goes on to about 1 V is flagged
-later at -40 °C, because the release Schmitt trigger switches slowly at that
-supply.
+the window at VDD = 0.8 V. The delay row is met for a fall from 3.3 V to
+2.5 V in 1 µs that stops at 2.5 V. On SKY130 a fall at that rate that goes on
+to about 1 V is flagged later at -40 °C, because the release Schmitt trigger
+switches slowly at that supply.
 
 The ramp bench starts its rise from the DC operating point at 0.1 V, with the
 slope of a ramp from 0 V, because at ff and 125 °C the solver failed to
