@@ -60,9 +60,10 @@ normal operation, and SU also drives the hold device of the release capacitor.
 On SKY130 the netlist also has a DC solution with VREF near VDD, A1 and the
 PG mirror driven hard and RESET_N low. The start-up acts only on a core with
 too little current, so it does not leave that state. A plain DC operating
-point at 3.3 V can land in it, and a simulation of the block therefore starts
-from a supply ramp or from the node set of the core and of A1 that
-``mound/blocks/operating.py`` gives.
+point at 3.3 V can land in it, and so can one from the node set of the core
+and of A1 that ``mound/blocks/operating.py`` gives, which reaches the working
+state at tt but not at ss_cold. A simulation of the block therefore starts
+from a supply ramp.
 
 Comparator and hysteresis
 ~~~~~~~~~~~~~~~~~~~~~~~~~
